@@ -1,0 +1,61 @@
+Corvane wake-up with the sequencer
+* ------------------------------------------------------------------------------
+* wakeup.sp -- PD falling to VREF settled with READY high
+* ------------------------------------------------------------------------------
+.include ../design/corvane.spice
+.include include/logic_driver.spice
+.include include/trim_pins.spice
+.include include/corvane_seq_io.spice
+.param ptat_code = 8
+.param vdig      = 1.8
+.param edge      = 5n
+
+.model corvane_seq_rtl d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/seq/corvane_seq_cosim.vvp"]
+
+* supplies
+VDD  vdd  0 {vdd}
+VDIG vdig 0 {vdig}
+
+* 1 MHz clock through the pin's source impedance
+VCLK clk_source 0 pulse(0 {vdig} 0 {edge} {edge} {0.5u-edge} 1u)
+RCLK clk_source clk 2k
+CCLK clk 0 50f
+
+* PD falls at 5 us
+VPD  pd_source 0 pwl(0 {vdig} 5u {vdig} {5u+edge} 0)
+XDPD pd_source pd vdig 0 logic_driver
+
+* COUNT = 8
+VC1  count_high 0 {vdig}
+VC0  count_low  0 0
+XDC3 count_high count3 vdig 0 logic_driver
+XDC2 count_low  count2 vdig 0 logic_driver
+XDC1 count_low  count1 vdig 0 logic_driver
+XDC0 count_low  count0 vdig 0 logic_driver
+
+XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
+XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+CL   vref 0 2p
+XSEQ clk pd started count3 count2 count1 count0 ready vdig 0 corvane_seq_io
+
+.control
+tran 20n 60u
+meas tran t_pd      when v(pd)=0.5*v(vdig) fall=1
+meas tran t_started when v(started)=0.5*v(vdig) rise=1
+meas tran t_ready   when v(ready)=0.5*v(vdig) rise=1
+meas tran vref_v    find v(vref) at=59.9u
+let band_high = 1.005*vref_v
+let band_low  = 0.995*vref_v
+meas tran t_high when v(vref)=band_high cross=last
+meas tran t_low  when v(vref)=band_low  cross=last
+let t_settle = max(t_high, t_low)
+let wake_us = (max(t_ready, t_settle) - t_pd)*1e6
+let started_us = (t_started - t_pd)*1e6
+meas tran tail_node find v(xdut.xbody.xota.tail) at=59.9u
+let tail_vsd_v = v(vdd)[length(v(vdd))-1] - tail_node
+echo "wake_us = $&wake_us"
+echo "started_us = $&started_us"
+echo "tail_vsd_v = $&tail_vsd_v"
+.endc
+.end

@@ -1,0 +1,34 @@
+* ------------------------------------------------------------------------------
+* corvane.spice -- Corvane reference macro, analog top level
+* ------------------------------------------------------------------------------
+* The leaves are supplied by the sign-off configuration, or included by the
+* caller. corvane_body brings the OTA output (VGO) and the VG line out apart,
+* so that the loop testbench can probe between them with every node intact.
+* corvane ties the two together and is what every other testbench places.
+
+.subckt corvane VDD VSS PD PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0 VREF STARTED
+XBODY  VDD VSS PD PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0 VREF STARTED VG VG
++      corvane_body
+.ends corvane
+
+.subckt corvane_body VDD VSS PD PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0 VREF
++ STARTED VG VGO
+XCORE  VDD VSS VG TAPA TAPB VREF PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0
++      corvane_core
+XOTA   VDD VSS TAPB TAPA VGO S1 PDH PB NB corvane_ota
+XSTART VDD VSS VG TAPA PB NB PDH STARTED corvane_startup
+XPD    VDD VSS PD PDH VG S1 VREF corvane_pd
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+CW_VG    VG    VSS 200f
+CW_VGO   VGO   VSS 20f
+CW_TAPA  TAPA  VSS 50f
+CW_TAPB  TAPB  VSS 50f
+CW_S1    S1    VSS 20f
+CW_PB    PB    VSS 50f
+CW_NB    NB    VSS 30f
+CW_PDH   PDH   VSS 40f
+CW_VREF  VREF  VSS 100f
+.ends corvane_body
