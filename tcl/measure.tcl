@@ -1,0 +1,437 @@
+# ------------------------------------------------------------------------------
+# measure.tcl -- Measurement procedures for the Corvane benches
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval measure {}
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+# Numbers are matched as plain decimals before conversion, so NaN, Inf, hex
+# and Tcl's octal reading of a leading zero are all refused.
+
+proc measure::check_number {value what} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
+        error "$what: not a number: \"$value\""
+    }
+    set number [scan $value %g]
+    if {abs($number) > 1.7976931348623157e308} {
+        error "$what: number out of range: \"$value\""
+    }
+    return $number
+}
+
+proc measure::check_numbers {values what {minimum 1}} {
+    if {[catch {llength $values} count]} {
+        error "$what: not a list"
+    }
+    if {$count < $minimum} {
+        error "$what: needs at least $minimum values, got $count"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [check_number $value $what]
+    }
+    return $result
+}
+
+proc measure::check_code {value what} {
+    if {![regexp {^[-+]?[0-9]+$} $value]} {
+        error "$what: not an integer code: \"$value\""
+    }
+    return [scan $value %d]
+}
+
+# complex values are {re im} pairs
+proc measure::check_complexes {values what {minimum 1}} {
+    if {[catch {llength $values} count]} {
+        error "$what: not a list"
+    }
+    if {$count < $minimum} {
+        error "$what: needs at least $minimum values, got $count"
+    }
+    set result {}
+    foreach value $values {
+        if {[catch {llength $value} parts] || $parts != 2} {
+            error "$what: not a {re im} pair: \"$value\""
+        }
+        lassign $value real imaginary
+        lappend result [list [check_number $real $what] [check_number $imaginary $what]]
+    }
+    return $result
+}
+
+proc measure::check_same_length {what args} {
+    set first [llength [lindex $args 0]]
+    foreach list [lrange $args 1 end] {
+        if {[llength $list] != $first} {
+            error "$what: lists differ in length ([join [lmap values $args {llength $values}] {, }])"
+        }
+    }
+}
+
+proc measure::check_ascending {values what} {
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$value <= $previous} {
+            error "$what: not strictly ascending at $previous, $value"
+        }
+        set previous $value
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Complex arithmetic
+# ------------------------------------------------------------------------------
+
+proc measure::complex_add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc measure::complex_subtract {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        error "complex division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+                 [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+# ------------------------------------------------------------------------------
+# ngspice tables
+# ------------------------------------------------------------------------------
+# Written by wrdata with wr_singlescale and wr_vecnames set. The first line
+# names the columns and the scale comes first. A complex vector fills two
+# adjacent columns under the same name (real, then imaginary), so a real
+# vector written twice in a row would read as complex.
+
+proc measure::read_table {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "read_table: no readable file \"$path\""
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    # header
+    set lines [split $text \n]
+    set header {}
+    set first 0
+    foreach line $lines {
+        incr first
+        set header [regexp -all -inline {\S+} $line]
+        if {[llength $header]} {
+            break
+        }
+    }
+    if {![llength $header]} {
+        error "read_table: \"$path\" is empty"
+    }
+    if {![catch {check_number [lindex $header 0] header}]} {
+        error "read_table: \"$path\" has no vector names (set wr_vecnames)"
+    }
+
+    # column groups
+    set names {}
+    set widths {}
+    set column 0
+    while {$column < [llength $header]} {
+        set name [lindex $header $column]
+        if {$name in $names} {
+            error "read_table: \"$path\" names $name more than once"
+        }
+        set width 1
+        if {$column > 0 && [lindex $header $column+1] eq $name} {
+            set width 2
+        }
+        lappend names $name
+        lappend widths $width
+        incr column $width
+    }
+    set columns [llength $header]
+
+    # rows
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set rows 0
+    set line_number $first
+    foreach line [lrange $lines $first end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $columns} {
+            error "read_table: \"$path\" line $line_number has [llength $fields] columns, header has $columns"
+        }
+        set column 0
+        foreach name $names width $widths {
+            set real [check_number [lindex $fields $column] "read_table: \"$path\" line $line_number"]
+            if {$width == 2} {
+                # complex as {re im} pairs
+                set imaginary [check_number [lindex $fields $column+1] "read_table: \"$path\" line $line_number"]
+                dict lappend table $name [list $real $imaginary]
+            } else {
+                dict lappend table $name $real
+            }
+            incr column $width
+        }
+        incr rows
+    }
+    if {!$rows} {
+        error "read_table: \"$path\" has no data rows"
+    }
+    return $table
+}
+
+# ------------------------------------------------------------------------------
+# Interpolation and statistics
+# ------------------------------------------------------------------------------
+
+proc measure::interp {xs ys x} {
+    set xs [check_numbers $xs "interp: xs" 2]
+    set ys [check_numbers $ys "interp: ys" 2]
+    set x [check_number $x "interp: x"]
+    check_same_length interp $xs $ys
+    check_ascending $xs "interp: xs"
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "interp: $x outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    set index [lsearch -bisect -real -increasing $xs $x]
+    if {$index == [llength $xs] - 1} {
+        return [lindex $ys end]
+    }
+    set x0 [lindex $xs $index]
+    set x1 [lindex $xs $index+1]
+    set y0 [lindex $ys $index]
+    set y1 [lindex $ys $index+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc measure::box_tc {temps values {tref 20}} {
+    set temps [check_numbers $temps "box_tc: temps" 3]
+    set values [check_numbers $values "box_tc: values" 3]
+    set tref [check_number $tref "box_tc: tref"]
+    check_same_length box_tc $temps $values
+
+    set order [lsort -real -indices $temps]
+    set sorted_temps [lmap index $order {lindex $temps $index}]
+    set sorted_values [lmap index $order {lindex $values $index}]
+    check_ascending $sorted_temps "box_tc: temps"
+
+    set reference [interp $sorted_temps $sorted_values $tref]
+    if {$reference == 0} {
+        error "box_tc: value at $tref C is zero"
+    }
+    set span [expr {[lindex $sorted_temps end] - [lindex $sorted_temps 0]}]
+    return [expr {1e6 * [spread $values] / (abs($reference) * $span)}]
+}
+
+proc measure::spread {values} {
+    set values [check_numbers $values "spread: values" 2]
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+proc measure::worst {values {sense max}} {
+    set values [check_numbers $values "worst: values"]
+    switch -- $sense {
+        max     { return [tcl::mathfunc::max {*}$values] }
+        min     { return [tcl::mathfunc::min {*}$values] }
+        default { error "worst: sense must be max or min, got \"$sense\"" }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Trim code selection
+# ------------------------------------------------------------------------------
+
+proc measure::check_codes {codes what} {
+    if {[catch {llength $codes} count] || !$count} {
+        error "$what: no codes"
+    }
+    set result [lmap value $codes {check_code $value $what}]
+    if {[llength [lsort -unique -integer $result]] != [llength $result]} {
+        error "$what: repeated code in \"$result\""
+    }
+    return $result
+}
+
+# exact ties go to the lower code
+proc measure::least_code {codes scores} {
+    set best_code {}
+    set best_score {}
+    foreach code $codes score $scores {
+        if {$best_code eq {} || $score < $best_score
+                || ($score == $best_score && $code < $best_code)} {
+            set best_code $code
+            set best_score $score
+        }
+    }
+    return $best_code
+}
+
+proc measure::best_code {codes figures} {
+    set codes [check_codes $codes best_code]
+    set figures [check_numbers $figures "best_code: figures"]
+    check_same_length best_code $codes $figures
+    return [least_code $codes $figures]
+}
+
+proc measure::nearest_code {codes values target} {
+    set codes [check_codes $codes nearest_code]
+    set values [check_numbers $values "nearest_code: values"]
+    set target [check_number $target "nearest_code: target"]
+    check_same_length nearest_code $codes $values
+    return [least_code $codes [lmap value $values {expr {abs($value - $target)}}]]
+}
+
+# ------------------------------------------------------------------------------
+# Time average
+# ------------------------------------------------------------------------------
+
+proc measure::average {times values t0 t1} {
+    set times [check_numbers $times "average: times" 2]
+    set values [check_numbers $values "average: values" 2]
+    set t0 [check_number $t0 "average: t0"]
+    set t1 [check_number $t1 "average: t1"]
+    check_same_length average $times $values
+    check_ascending $times "average: times"
+    if {$t1 <= $t0} {
+        error "average: empty window $t0 to $t1"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "average: window $t0 to $t1 outside data [lindex $times 0] to [lindex $times end]"
+    }
+
+    # window edges and the samples inside
+    set points [list [list $t0 [interp $times $values $t0]]]
+    foreach time $times value $values {
+        if {$time > $t0 && $time < $t1} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $t1 [interp $times $values $t1]]
+
+    set area 0.0
+    lassign [lindex $points 0] previous_time previous_value
+    foreach point [lrange $points 1 end] {
+        lassign $point time value
+        set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# ------------------------------------------------------------------------------
+# Loop gain (Tian double injection)
+# ------------------------------------------------------------------------------
+# The loop is broken at node x by a series source Vi whose positive terminal
+# is x, and a shunt source Ii that drives current into x (Ii 0 x). Run 1 has
+# Vi ac 1 and Ii ac 0, run 2 has Vi ac 0 and Ii ac 1. Each run gives V = v(x)
+# and I = i(Vi), the current into the positive terminal of Vi. With the node
+# described by its admittances on either side of Vi (y11, y22 on the x and far
+# side, y12, y21 across), the two runs give
+#   X = 2 (I1 V2 - V1 I2) + V1 + I2 = (y12 + y21) / (y11 + y12 + y21 + y22)
+#   T = X / (1 - X)                 = (y12 + y21) / (y11 + y22)
+# which is positive and equal to the loaded open-loop gain at DC for negative
+# feedback. T does not depend on which side of the break Vi faces.
+
+proc measure::tian_loop_gain {v1 i1 v2 i2} {
+    set v1 [check_complexes $v1 "tian_loop_gain: v1"]
+    set i1 [check_complexes $i1 "tian_loop_gain: i1"]
+    set v2 [check_complexes $v2 "tian_loop_gain: v2"]
+    set i2 [check_complexes $i2 "tian_loop_gain: i2"]
+    check_same_length tian_loop_gain $v1 $i1 $v2 $i2
+
+    set result {}
+    foreach a $v1 b $i1 c $v2 d $i2 {
+        set cross [complex_subtract [complex_multiply $b $c] [complex_multiply $a $d]]
+        set x [complex_add [complex_add [complex_multiply {2 0} $cross] $a] $d]
+        if {[catch {complex_divide $x [complex_subtract {1 0} $x]} gain]} {
+            error "tian_loop_gain: X equals 1, loop gain unbounded"
+        }
+        lappend result $gain
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Phase margin
+# ------------------------------------------------------------------------------
+# The sweep must start where the loop gain is still flat. A phase beyond
+# +/-90 degrees at the lowest frequency is taken as positive feedback.
+
+proc measure::phase_margin {freqs loop} {
+    set freqs [check_numbers $freqs "phase_margin: freqs" 2]
+    set loop [check_complexes $loop "phase_margin: loop gain" 2]
+    check_same_length phase_margin $freqs $loop
+    check_ascending $freqs "phase_margin: freqs"
+    if {[lindex $freqs 0] <= 0} {
+        error "phase_margin: frequencies must be positive"
+    }
+
+    # magnitude and unwrapped phase
+    set magnitudes {}
+    set phases {}
+    set radians 57.29577951308232
+    foreach value $loop {
+        lassign $value real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "phase_margin: loop gain is zero"
+        }
+        set phase [expr {atan2($imaginary, $real) * $radians}]
+        if {[llength $phases]} {
+            set step [expr {$phase - [lindex $phases end]}]
+            set phase [expr {[lindex $phases end] + $step - 360.0 * round($step / 360.0)}]
+        }
+        lappend magnitudes $magnitude
+        lappend phases $phase
+    }
+    if {abs([lindex $phases 0]) > 90} {
+        error "phase_margin: phase [format %.1f [lindex $phases 0]] deg at lowest frequency, positive feedback"
+    }
+
+    # first fall through unity, in log frequency
+    for {set index 0} {$index < [llength $freqs] - 1} {incr index} {
+        set m0 [lindex $magnitudes $index]
+        set m1 [lindex $magnitudes $index+1]
+        if {$m0 >= 1 && $m1 < 1} {
+            set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+            set f0 [lindex $freqs $index]
+            set f1 [lindex $freqs $index+1]
+            set crossover [expr {$f0 * pow($f1 / $f0, $fraction)}]
+            set p0 [lindex $phases $index]
+            set p1 [lindex $phases $index+1]
+            set margin [expr {180.0 + $p0 + ($p1 - $p0) * $fraction}]
+            return [dict create margin $margin crossover $crossover]
+        }
+    }
+    error "phase_margin: |T| never falls through 1"
+}
+
+package provide corvane::measure 1.0
