@@ -2,27 +2,29 @@ Corvane VREF before trim, mismatch sample
 * ------------------------------------------------------------------------------
 * mismatch.sp -- untrimmed VREF of one mismatch sample
 * ------------------------------------------------------------------------------
+* VREF is taken after a wake-up from power-down, not from an operating point,
+* because the operating point can land on a false state that the part never
+* reaches from power-down.
 .include ../design/corvane.spice
+.include include/logic_driver.spice
+.include include/trim_pins.spice
 .param vdig = 1.8
 
-vdd vdd 0 {vdd}
-vpd pd 0 0
-xdut vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+VDD  vdd  0 {vdd}
+VDIG vdig 0 {vdig}
+VPD  pd_source 0 pwl(0 {vdig} 2u {vdig} 2.02u 0)
+XDPD pd_source pd vdig 0 logic_driver
+XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat=8 trim=4
 
-* codes 8 and 4
-vp3 p3 0 {vdig}
-vp2 p2 0 0
-vp1 p1 0 0
-vp0 p0 0 0
-vt2 t2 0 {vdig}
-vt1 t1 0 0
-vt0 t0 0 0
+XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+CL   vref 0 2p
 
 .control
-op
-let vref_mv = v(vref)*1000
-let started_v = v(started)
+tran 50n 30u
+meas tran vref_v    find v(vref)    at=29.9u
+meas tran started_v find v(started) at=29.9u
+meas tran vg_v find v(xdut.vg) at=29.9u
+let vref_mv = vref_v*1000
 echo "vref_mv = $&vref_mv"
-echo "started_v = $&started_v"
 .endc
 .end

@@ -12,23 +12,23 @@
 * Mirrors
 * ------------------------------------------------------------------------------
 * 480 um2 at gm/ID near 7 for 0.2% current match
-XMP1   VA   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XMP2   VB   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XMP3   T7   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=12 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XMP1   VA   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XMP2   VB   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
+XMP3   T7   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 8:1
 * ------------------------------------------------------------------------------
 * W/L 60 keeps 2.5 uA deep in weak inversion; unit of 60 um2 for the 3x3 array
-XMN1  VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN21 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN22 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN23 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN24 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN25 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN26 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN27 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
-XMN28 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
+XMN1  VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN21 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN22 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN23 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN24 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN25 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN26 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN27 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+XMN28 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 
 * ------------------------------------------------------------------------------
 * R0 with PTAT trim
@@ -69,7 +69,7 @@ XMS1 P2   PTAT1 P1   VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.1
 XMS0 P1   PTAT0 VN   VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
 
 * ------------------------------------------------------------------------------
-* R1 strings, tap at 12 of 20 units
+* R1 strings, tap at 13 of 21 units
 * ------------------------------------------------------------------------------
 XR1AT1   VA    AT1   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1AT2   AT1   AT2   VSS sky130_fd_pr__res_high_po w=1.41 l=29
@@ -90,7 +90,8 @@ XR1AB8   AB7   AB8   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1AB9   AB8   AB9   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1AB10  AB9   AB10  VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1AB11  AB10  AB11  VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR1AB12  AB11  VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR1AB12  AB11  AB12  VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR1AB13  AB12  VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1BT1   VB    BT1   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1BT2   BT1   BT2   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1BT3   BT2   BT3   VSS sky130_fd_pr__res_high_po w=1.41 l=29
@@ -110,12 +111,13 @@ XR1BB8   BB7   BB8   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1BB9   BB8   BB9   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1BB10  BB9   BB10  VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR1BB11  BB10  BB11  VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR1BB12  BB11  VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR1BB12  BB11  BB12  VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR1BB13  BB12  VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 
 * ------------------------------------------------------------------------------
 * R2 with output taps
 * ------------------------------------------------------------------------------
-* 12.25 units to T0, then seven steps of a quarter unit (four in parallel)
+* 13 1/8 units to T0, then seven steps of a quarter unit (four in parallel)
 XR2F1    VSS   Q1    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2F2    Q1    Q2    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2F3    Q2    Q3    VSS sky130_fd_pr__res_high_po w=1.41 l=29
@@ -127,11 +129,16 @@ XR2F8    Q7    Q8    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2F9    Q8    Q9    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2F10   Q9    Q10   VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2F11   Q10   Q11   VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR2F12   Q11   Q     VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR2Q1    Q     T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR2Q2    Q     T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR2Q3    Q     T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XR2Q4    Q     T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2F12   Q11   Q12   VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2F13   Q12   Q13   VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E1    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E2    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E3    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E4    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E5    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E6    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E7    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XR2E8    Q13   T0    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2S11   T0    T1    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2S12   T0    T1    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR2S13   T0    T1    VSS sky130_fd_pr__res_high_po w=1.41 l=29

@@ -37,8 +37,8 @@ XMPB   PB   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 XMPT   TAIL PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * weak inversion, n-well tied to the common source to save VSG at ss cold
-XM1    D1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 w=160 l=4 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
-XM2    S1   INP  TAIL TAIL sky130_fd_pr__pfet_01v8 w=160 l=4 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+XM1    D1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
+XM2    S1   INP  TAIL TAIL sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
 
 XM3    D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XM4    S1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -47,11 +47,11 @@ XM4    S1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16
 * Second stage
 * ------------------------------------------------------------------------------
 * ten times M4 at ten times its current, so S1 sits at VGS(M3)
-XM5    OUT  S1   VSS  VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XM6    OUT  PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+XM5    OUT  S1   VSS  VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XM6    OUT  PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 
 * Miller RC
-XCC    S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC    S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 XRZ    CZ   OUT  VSS sky130_fd_pr__res_high_po w=1.41 l=29
 
 .ends corvane_ota

@@ -1,0 +1,35 @@
+Corvane OTA loop gain by Tian's method
+* ------------------------------------------------------------------------------
+* loop.sp -- double injection at the OTA output, every node intact
+* ------------------------------------------------------------------------------
+.include ../design/corvane.spice
+.include include/logic_driver.spice
+.include include/trim_pins.spice
+.param ptat_code = 8
+.param vdig      = 1.8
+
+VDD  vdd  0 {vdd}
+VDIG vdig 0 {vdig}
+VPD  pd_source 0 0
+XDPD pd_source pd vdig 0 logic_driver
+XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
+
+* The OTA drives vgo, the mirrors and start-up sit on vg.
+XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started vg vgo corvane_body
+CL   vref 0 2p
+
+* injection pair, Vi positive at the VG line and Ii driving into it
+VI   vg  vgo dc 0 ac 1
+II   0   vg  dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10 100meg
+wrdata inject_voltage.txt v(vg) i(VI)
+alter VI acmag=0
+alter II acmag=1
+ac dec 40 10 100meg
+wrdata inject_current.txt v(vg) i(VI)
+.endc
+.end
