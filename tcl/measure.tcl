@@ -208,6 +208,44 @@ proc measure::read_table {path} {
 }
 
 # ------------------------------------------------------------------------------
+# ngspice printouts
+# ------------------------------------------------------------------------------
+# Written by print with its output sent to a file: one "name = number" line a
+# vector of length one. Any other line is an error.
+
+proc measure::read_values {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "read_values: no readable file \"$path\""
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set values [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name number]} {
+            error "read_values: \"$path\" line $line_number is not name = number"
+        }
+        if {[dict exists $values $name]} {
+            error "read_values: \"$path\" names $name more than once"
+        }
+        dict set values $name [check_number $number "read_values: \"$path\" line $line_number"]
+    }
+    if {![dict size $values]} {
+        error "read_values: \"$path\" has no values"
+    }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
 # Interpolation and statistics
 # ------------------------------------------------------------------------------
 

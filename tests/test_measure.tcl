@@ -98,6 +98,31 @@ proc pole_loop {gain f1 f2 {start 10} {stop 1e7} {per_decade 50}} {
 }
 
 # ------------------------------------------------------------------------------
+# read_values
+# ------------------------------------------------------------------------------
+
+test read_values-1.1 {names and values of a printout} -body {
+    set values [measure::read_values [case print_values.txt]]
+    list [dict keys $values] [dict get $values onoise_total] [dict get $values onoise_total.r1]
+} -result {{onoise_total onoise_total.r1 onoise_total.r2} 2.5e-5 -3e-6}
+
+test read_values-1.2 {missing file fails} -body {
+    measure::read_values [case no_such_printout.txt]
+} -returnCodes error -match glob -result {*no readable file*}
+
+test read_values-1.3 {a line that is not name = number fails} -body {
+    measure::read_values [case print_garbled.txt]
+} -returnCodes error -match glob -result {*line 2 is not name = number*}
+
+test read_values-1.4 {a garbled number fails} -body {
+    measure::read_values [case print_bad_number.txt]
+} -returnCodes error -match glob -result {*line 1*}
+
+test read_values-1.5 {an empty printout fails} -body {
+    measure::read_values [case empty.txt]
+} -returnCodes error -match glob -result {*no values*}
+
+# ------------------------------------------------------------------------------
 # read_table
 # ------------------------------------------------------------------------------
 # rc_ac.txt and divider_dc.txt were written by read_probe.sp. The RC corner
