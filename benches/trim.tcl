@@ -69,7 +69,11 @@ proc simulate {name points} {
     # Messages go to a file of their own, so that they never split a point line.
     set log [file join $folder $name.log]
     set messages [file join $folder $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $messages} message]} {
+    set start [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2> $messages} message]
+    cd $start
+    if {$failed} {
         error "trim: ngspice failed on $name: $message"
     }
     set text ""
@@ -103,6 +107,12 @@ proc simulate {name points} {
     }
     return $vrefs
 }
+
+# The kit's models need ngspice in its HSA mode, and each run folder carries
+# its own start-up file because HOME may be empty.
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $channel
 
 # ------------------------------------------------------------------------------
 # PTAT code by box TC at the corner supply

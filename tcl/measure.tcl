@@ -472,4 +472,66 @@ proc measure::phase_margin {freqs loop} {
     error "phase_margin: |T| never falls through 1"
 }
 
+# ------------------------------------------------------------------------------
+# Settling and READY
+# ------------------------------------------------------------------------------
+# A waveform has settled once it stays within tolerance (a fraction) of final
+# up to t1. The time returned counts from t0.
+
+proc measure::settle_time {times values t0 t1 final tolerance} {
+    set times [check_numbers $times "settle_time: times" 2]
+    set values [check_numbers $values "settle_time: values" 2]
+    check_same_length settle_time $times $values
+    check_ascending $times "settle_time: times"
+    set final [check_number $final "settle_time: final"]
+    set tolerance [check_number $tolerance "settle_time: tolerance"]
+    if {$t1 <= $t0 || $t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        error "settle_time: window $t0 to $t1 is outside the data"
+    }
+    set band [expr {abs($final) * $tolerance}]
+    set last_out ""
+    set inside 0
+    foreach time $times value $values {
+        if {$time < $t0 || $time > $t1} {
+            continue
+        }
+        incr inside
+        if {abs($value - $final) > $band} {
+            set last_out $time
+        }
+    }
+    if {$inside < 2} {
+        error "settle_time: fewer than two samples between $t0 and $t1"
+    }
+    if {$last_out eq ""} {
+        return 0.0
+    }
+    if {$last_out >= $t1} {
+        error "settle_time: still outside the band at $t1"
+    }
+    return [expr {$last_out - $t0}]
+}
+
+# Time during which READY is high while VDD is in range and VREF is outside
+# the band, summed over the samples' intervals.
+
+proc measure::ready_early {times vref ready vdd final tolerance vdd_min ready_high} {
+    set times [check_numbers $times "ready_early: times" 2]
+    set vref [check_numbers $vref "ready_early: vref" 2]
+    set ready [check_numbers $ready "ready_early: ready" 2]
+    set vdd [check_numbers $vdd "ready_early: vdd" 2]
+    check_same_length ready_early $times $vref $ready $vdd
+    check_ascending $times "ready_early: times"
+    set band [expr {abs($final) * $tolerance}]
+    set total 0.0
+    for {set index 0} {$index < [llength $times] - 1} {incr index} {
+        if {[lindex $ready $index] > $ready_high
+            && [lindex $vdd $index] >= $vdd_min
+            && abs([lindex $vref $index] - $final) > $band} {
+            set total [expr {$total + [lindex $times $index+1] - [lindex $times $index]}]
+        }
+    }
+    return $total
+}
+
 package provide corvane::measure 1.0

@@ -521,4 +521,62 @@ test phase_margin-2.7 {frequencies out of order} -body {
     measure::phase_margin {10 1000 100} {{10 0} {1 -1} {0.1 -0.1}}
 } -returnCodes error -match glob -result {*not strictly ascending*}
 
+
+# ------------------------------------------------------------------------------
+# settle_time and ready_early
+# ------------------------------------------------------------------------------
+
+test settle_time-1.1 {last exit from the band, counted from t0} -body {
+    measure::settle_time {0 1 2 3 4 5 6} {0 0.4 0.52 0.49 0.5 0.501 0.5} 1 6 0.5 0.005
+} -result 2.0
+
+test settle_time-1.2 {an overshoot counts as much as an undershoot} -body {
+    list [measure::settle_time {0 1 2 3 4} {0.5 0.6 0.5 0.5 0.5} 0 4 0.5 0.005] \
+         [measure::settle_time {0 1 2 3 4} {0.5 0.4 0.5 0.5 0.5} 0 4 0.5 0.005]
+} -result {1.0 1.0}
+
+test settle_time-1.3 {samples before t0 are not judged} -body {
+    measure::settle_time {0 1 2 3} {0 0 0.5 0.5} 2 3 0.5 0.005
+} -result 0.0
+
+test settle_time-1.4 {tolerance is a fraction of final, not absolute} -body {
+    measure::settle_time {0 1 2 3} {0.5 0.52 0.5 0.5} 0 3 0.5 0.05
+} -result 0.0
+
+test settle_time-1.5 {never settled fails} -body {
+    measure::settle_time {0 1 2 3} {0 0.1 0.2 0.3} 0 3 0.5 0.005
+} -returnCodes error -match glob -result {*still outside*}
+
+test settle_time-1.6 {window outside the data fails} -body {
+    measure::settle_time {0 1 2 3} {0.5 0.5 0.5 0.5} 1 5 0.5 0.005
+} -returnCodes error -match glob -result {*outside the data*}
+
+test settle_time-1.7 {garbled value fails} -body {
+    measure::settle_time {0 1 2 3} {0.5 x 0.5 0.5} 0 3 0.5 0.005
+} -returnCodes error -match glob -result {*not a number*}
+
+test ready_early-1.1 {READY high with VREF out of band and VDD in range} -body {
+    measure::ready_early {0 1 2 3 4} {0.3 0.45 0.5 0.5 0.5} {0 1.8 1.8 1.8 1.8} \
+        {1.8 1.8 1.8 1.8 1.8} 0.5 0.005 1.62 0.9
+} -result 1.0
+
+test ready_early-1.2 {VDD below range is not counted} -body {
+    measure::ready_early {0 1 2 3} {0.3 0.3 0.5 0.5} {1.8 1.8 1.8 1.8} \
+        {1.0 1.0 1.8 1.8} 0.5 0.005 1.62 0.9
+} -result 0.0
+
+test ready_early-1.3 {READY low is not counted} -body {
+    measure::ready_early {0 1 2 3} {0.3 0.3 0.3 0.5} {0 0 0 1.8} \
+        {1.8 1.8 1.8 1.8} 0.5 0.005 1.62 0.9
+} -result 0.0
+
+test ready_early-1.4 {a high VREF counts as much as a low one} -body {
+    list [measure::ready_early {0 2 3} {0.6 0.5 0.5} {1.8 1.8 1.8} {1.8 1.8 1.8} 0.5 0.005 1.62 0.9] \
+         [measure::ready_early {0 2 3} {0.4 0.5 0.5} {1.8 1.8 1.8} {1.8 1.8 1.8} 0.5 0.005 1.62 0.9]
+} -result {2.0 2.0}
+
+test ready_early-1.5 {unequal lengths fail} -body {
+    measure::ready_early {0 1 2} {0.5 0.5} {0 0 0} {1.8 1.8 1.8} 0.5 0.005 1.62 0.9
+} -returnCodes error -match glob -result {*differ in length*}
+
 tcltest::cleanupTests

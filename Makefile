@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# Makefile -- Corvane reference macro
+# ------------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+NGSPICE  ?= ngspice
+IVERILOG ?= iverilog
+TCLSH    ?= tclsh
+PDK_ROOT ?= /opt/pdk
+CORNER   ?= tt_027C_1v80
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQ_VVP  := build/seq/corvane_seq_cosim.vvp
+SEQ_SRC  := rtl/corvane_seq.sv rtl/corvane_seq_cosim.sv
+
+.PHONY: all wakeup test measure signoff tools clean
+
+# ------------------------------------------------------------------------------
+# Main job: the whole macro waking at typical
+# ------------------------------------------------------------------------------
+all: wakeup
+
+wakeup: tools $(SEQ_VVP)
+	$(SIGNOFF) sim signoff/corvane.toml wakeup --corner $(CORNER) > build/wakeup.log 2>&1 || \
+	    { cat build/wakeup.log; exit 1; }
+	@grep -E '^(wakeup|row)' build/wakeup.log
+	@grep -q '^wakeup .*ptat_code=8: .*vref_v=' build/wakeup.log || \
+	    { echo "make: the wake-up run printed no VREF"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ------------------------------------------------------------------------------
+$(SEQ_VVP): $(SEQ_SRC) | tools
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s corvane_seq_cosim $(SEQ_SRC)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: measure signoff
+
+measure: tools $(SEQ_VVP)
+	$(TCLSH) tests/run.tcl
+
+signoff: tools $(SEQ_VVP)
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Tools and kit
+# ------------------------------------------------------------------------------
+tools:
+	@mkdir -p build
+	@for tool in $(SIGNOFF) $(NGSPICE) $(IVERILOG) $(TCLSH); do \
+	    command -v $$tool > /dev/null || { echo "make: $$tool is not installed"; exit 1; }; \
+	done
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || \
+	    { echo "make: no sky130A models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@test -f "$$(dirname $$(command -v $(NGSPICE)))/../lib/ngspice/ivlng.so" || \
+	    { echo "make: ngspice has no ivlng.so beside it for d_cosim"; exit 1; }
+
+clean:
+	rm -rf build
