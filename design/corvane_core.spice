@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * Mirrors
 * ------------------------------------------------------------------------------
-* 480 um2 at gm/ID near 7 for 0.2% current match
+* 480 um2 at long L for 0.2% current match
 XMP1   VA   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 XMP2   VB   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
 XMP3   T7   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd=61.7 ps=61.7
@@ -19,7 +19,7 @@ XMP3   T7   VG   VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 nf=3 ad=8.7 as=8.7 pd
 * ------------------------------------------------------------------------------
 * Weak-inversion pair, 8:1
 * ------------------------------------------------------------------------------
-* W/L 60 keeps 2.5 uA deep in weak inversion; unit of 60 um2 for the 3x3 array
+* W/L 60 keeps 2.5 uA deep in weak inversion, 240 um2 units for the 3x3 array
 XMN1  VA VA VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 XMN21 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
 XMN22 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=34.8 as=34.8 pd=247 ps=247
@@ -62,11 +62,11 @@ XR006    P1    VN    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR007    P1    VN    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 XR008    P1    VN    VSS sky130_fd_pr__res_high_po w=1.41 l=29
 
-* 28 um at L 0.15 stays below 50 ohm at ss, -40 C and 1.62 V; sources near 0.45 V
-XMS3 P3a  PTAT3 P3   VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
-XMS2 P3   PTAT2 P2   VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
-XMS1 P2   PTAT1 P1   VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
-XMS0 P1   PTAT0 VN   VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.3 ps=58.3
+* 36 um at L 0.15 gives 44 ohm at ss, -40 C and 1.62 V with sources at 0.45 V
+XMS3 P3a  PTAT3 P3   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=10.44 as=10.44 pd=74.3 ps=74.3
+XMS2 P3   PTAT2 P2   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=10.44 as=10.44 pd=74.3 ps=74.3
+XMS1 P2   PTAT1 P1   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=10.44 as=10.44 pd=74.3 ps=74.3
+XMS0 P1   PTAT0 VN   VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=10.44 as=10.44 pd=74.3 ps=74.3
 
 * ------------------------------------------------------------------------------
 * R1 strings, tap at 13 of 21 units

@@ -1,0 +1,98 @@
+# Corvane
+
+Corvane is a 0.5 V reference hard macro for a SKY130 power-management chip. It feeds the buck and LDO error amplifiers and the supervisors, and it is parked in power-down between bursts. The circuit is an all-MOS current-mode bandgap. Weak-inversion nfet_01v8 devices at 8:1 replace the junctions, three matched pfet_01v8 mirrors share one gate line (VG), and res_high_po unit resistors sum a PTAT and a CTAT current into the output string. A two-stage Miller OTA with a pMOS input pair holds the split-string taps equal. The PTAT trim (4 bits) sets the slope, the output trim (3 bits) sets the value, and a 1 MHz SystemVerilog sequencer raises READY a pin-set number of cycles after the start-up detector releases.
+
+This revision is the first whole circuit at transistor level. Every analog block is schematic only, and no block has been laid out.
+
+## 1. Block diagram
+
+The macro is built from four analog leaves and the sequencer.
+
+```
+                VDD
+       +---------+---------+-------------------+
+       |         |         |                   |
+     [MP1]     [MP2]     [MP3]  <--- VG ---+---[corvane_startup]--> STARTED --+
+       |         |         |               |     (sense, release,           |
+      VA        VB        R2 string        |      injection into TAPA,      |
+   MN1 || R1A  R0+MN2||R1B  |  tap select  |      slew boost into S1)       |
+       |         |          +--> VREF      |                                v
+     TAPA      TAPB                        |                      [corvane_seq] --> READY
+       |         |                         |                       CLK, COUNT[3:0]
+       +--> [corvane_ota] --- OUT ---------+
+                 ^
+     PD --> [corvane_pd]: VG pull-up, S1 clamp, VREF pull-down, bias and injection cuts
+```
+
+## 2. Ports
+
+The analog top level is the subcircuit corvane in design/corvane.spice, and the sequencer is rtl/corvane_seq.sv. Logic pins swing between VSS and the logic supply, which equals VDD.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| PD | in | power-down, high is off, asynchronous. It must be held high by a power-on reset that uses neither VREF nor READY, and released only once VDD is at least 1.62 V. |
+| PTAT[3:0] | in | PTAT trim code, static while PD is low, 8 out of reset |
+| TRIM[2:0] | in | output trim code, static while PD is low, 4 out of reset |
+| VREF | out | 0.5 V for gates, at most 2 pF and no DC load, 0 V in power-down |
+| STARTED | out | start-up detector released, low in power-down and below the lower threshold |
+| CLK | in | 1 MHz sequencer clock |
+| COUNT[3:0] | in | READY delay in clock cycles after the synchronised STARTED |
+| READY | out | VREF valid, low while PD is high or STARTED is low |
+
+READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT = 0 is legal, but VREF may then still be settling when READY rises. The least safe COUNT at every corner is not measured yet.
+
+## 3. Results
+
+The following figures come from the schematic (no layout is extracted yet), from the run `signoff run signoff/corvane.toml` of 2026-12-22 on this revision. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low.
+
+| Row | Limit | Worst (schematic) | Where | Status |
+|---|---|---|---|---|
+| TC after trim, box method | at most 100 ppm/C | 53.2 ppm/C | ss | met |
+| Line regulation, 1.62 to 1.98 V | at most 8 mV | 2.55 mV | ff | met |
+| VREF mismatch sigma before trim | at most 5 mV | 3.11 mV | tt, 30 seeds | met |
+| Wake-up, COUNT = 8, 2 pF | at most 25 us | 16.0 us | ss, PTAT 0 | met |
+| Supply current | at most 40 uA | 28.2 uA | tt, PTAT 15 | met |
+| Power-down current | at most 0.5 uA | 0.0078 uA | ff, 125 C | met |
+| OTA loop phase margin | at least 50 deg | 60.1 deg | ss, PTAT 0 | met |
+| VREF before trim, typical | 0.495 to 0.505 V | 0.5024 V | tt | met |
+| VREF before trim, every corner | 0.45 to 0.55 V | 0.5114 V | ss | met |
+| Start-up, hot and cold | at most 20 us | 17.0 us where measured | tt, ff, ss | missed (pending) |
+| TC, stretch | at most 50 ppm/C | 53.2 ppm/C | ss | missed, stretch |
+| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 158 uVrms | ff | missed, stretch |
+
+The trim search of the same run chose these codes.
+
+| Corner | PTAT code | Output code | VREF at 20 C |
+|---|---|---|---|
+| tt | 8 | 4 | 0.5025 V |
+| ss | 9 | 3 | 0.5032 V |
+| ff | 6 | 5 | 0.4980 V |
+
+The wake-up bench of the same run prints the STARTED time, 2.5 us at ff, 3.5 us at tt and 5.0 us at ss after PD falls, and the OTA tail margin (source-drain voltage of the tail device), 0.25 V at ss and -40 C.
+
+The start-up row is open. At 125 C in the tt and ff corners, READY stays high through the brown-out to 1.0 V, because the release threshold of the start-up detector follows the OTA bias and so shrinks with VDD. At ss with 125 C the co-simulation stops with a time reversal in the Icarus shim. Every open item is listed with its reason in signoff/pending, which CI prints.
+
+## 4. Files
+
+| Path | Contents |
+|---|---|
+| design/ | the four leaves and the top level, hand-written SPICE |
+| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice testbenches, their Tcl post scripts and the trim search |
+| tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, settling) |
+| tests/ | tests of the measurement code and of the co-simulation, with their inputs in tests/cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
+
+## 5. Tools and use
+
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6 and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN, because items stand in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the sequencer and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
+| `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
+| `bash .ci/run` | installs the Debian packages, checks the machine's tools and runs `make test` with an empty HOME |
+
+CI time on this machine (8 cores) was CI_TIME_PLACEHOLDER.
