@@ -44,21 +44,21 @@ READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT
 
 ## 3. Results
 
-The following figures come from the schematic (no layout is extracted yet), from the run `signoff run signoff/corvane.toml` of 2026-12-22 on this revision. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low.
+The following figures come from the schematic (no layout is extracted yet), from `signoff run signoff/corvane.toml` as run by `.ci/run` on commit a0bbbb0 on 2026-12-22. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low.
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| TC after trim, box method | at most 100 ppm/C | 53.2 ppm/C | ss | met |
-| Line regulation, 1.62 to 1.98 V | at most 8 mV | 2.55 mV | ff | met |
+| TC after trim, box method | at most 100 ppm/C | 54.9 ppm/C | tt | met |
+| Line regulation, 1.62 to 1.98 V | at most 8 mV | 2.52 mV | ff | met |
 | VREF mismatch sigma before trim | at most 5 mV | 3.11 mV | tt, 30 seeds | met |
-| Wake-up, COUNT = 8, 2 pF | at most 25 us | 16.0 us | ss, PTAT 0 | met |
+| Wake-up, COUNT = 8, 2 pF | at most 25 us | 16.0 us | ss, PTAT 15 | met |
 | Supply current | at most 40 uA | 28.2 uA | tt, PTAT 15 | met |
-| Power-down current | at most 0.5 uA | 0.0078 uA | ff, 125 C | met |
+| Power-down current | at most 0.5 uA | 0.0077 uA | ff, PTAT 0 | met |
 | OTA loop phase margin | at least 50 deg | 60.1 deg | ss, PTAT 0 | met |
 | VREF before trim, typical | 0.495 to 0.505 V | 0.5024 V | tt | met |
-| VREF before trim, every corner | 0.45 to 0.55 V | 0.5114 V | ss | met |
-| Start-up, hot and cold | at most 20 us | 17.0 us where measured | tt, ff, ss | missed (pending) |
-| TC, stretch | at most 50 ppm/C | 53.2 ppm/C | ss | missed, stretch |
+| VREF before trim, every corner | 0.45 to 0.55 V | 0.5115 V | ss | met |
+| Start-up, hot and cold | at most 20 us | 17.0 us where measured | ss, -40 C | missed (pending) |
+| TC, stretch | at most 50 ppm/C | 54.9 ppm/C | tt | missed, stretch |
 | Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 158 uVrms | ff | missed, stretch |
 
 The trim search of the same run chose these codes.
@@ -66,8 +66,8 @@ The trim search of the same run chose these codes.
 | Corner | PTAT code | Output code | VREF at 20 C |
 |---|---|---|---|
 | tt | 8 | 4 | 0.5025 V |
-| ss | 9 | 3 | 0.5032 V |
-| ff | 6 | 5 | 0.4980 V |
+| ss | 9 | 3 | 0.5033 V |
+| ff | 6 | 5 | 0.4981 V |
 
 The wake-up bench of the same run prints the STARTED time, 2.5 us at ff, 3.5 us at tt and 5.0 us at ss after PD falls, and the OTA tail margin (source-drain voltage of the tail device), 0.25 V at ss and -40 C.
 
@@ -95,4 +95,4 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 | `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
 | `bash .ci/run` | installs the Debian packages, checks the machine's tools and runs `make test` with an empty HOME |
 
-CI time on this machine (8 cores) was CI_TIME_PLACEHOLDER.
+`.ci/run` took 193 s on this machine (8 cores) for commit a0bbbb0, of which the specification check took 186 s.
