@@ -14,8 +14,7 @@ foreach name {v(vdd) v(vref) v(ready)} {
         error "startup.tcl: no $name in startup.txt"
     }
 }
-set times [lindex [dict keys $table] 0]
-set times [dict get $table $times]
+set times [dict get $table [lindex [dict keys $table] 0]]
 set vdd   [dict get $table v(vdd)]
 set vref  [dict get $table v(vref)]
 set ready [dict get $table v(ready)]

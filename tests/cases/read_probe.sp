@@ -4,6 +4,8 @@ wrdata tables of known value for read_table
 * ------------------------------------------------------------------------------
 * The RC corner is placed at exactly 1 kHz, so v(out) = 0.5 - 0.5j and
 * i(v1) = -0.5m - 0.5mj there. The divider halves the swept voltage.
+* rc_ac.txt and divider_dc.txt beside this deck were written by it (ngspice -b
+* in this folder) and are kept as committed test inputs.
 
 .option num_threads=1
 
