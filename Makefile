@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP  := build/seq/corvane_seq_cosim.vvp
 SEQ_SRC  := rtl/corvane_seq.sv rtl/corvane_seq_cosim.sv
 
-.PHONY: all wakeup test measure signoff tools clean
+.PHONY: all wakeup test measure signoff mismatch300 tools clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro waking at typical
@@ -46,6 +46,17 @@ signoff: tools $(SEQ_VVP)
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Long runs, outside CI
+# ------------------------------------------------------------------------------
+# 300 mismatch samples, each waking from power-down, at every corner
+mismatch300: tools
+	@for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
+	    $(SIGNOFF) sim signoff/corvane.toml mismatch --corner $$corner --samples 300 \
+	        > build/mismatch300_$$corner.log 2>&1 || { cat build/mismatch300_$$corner.log; exit 1; }; \
+	    grep '^mismatch' build/mismatch300_$$corner.log; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Junctions: AD = AS = 0.29 W and PD = PS = 2 (W + 0.29 nf) on every MOS.
 
-.subckt corvane_pd VDD VSS PD PDH VG S1 VREF
+.subckt corvane_pd VDD VSS PD PDH PDB VG S1 VREF
 
 * PD buffer
 XMB1   PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

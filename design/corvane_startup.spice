@@ -3,33 +3,56 @@
 * ------------------------------------------------------------------------------
 * Junctions: AD = AS = 0.29 W and PD = PS = 2 (W + 0.29 nf) on every MOS.
 
-.subckt corvane_startup VDD VSS VG TAPA S1 PB NB PDH STARTED
+.subckt corvane_startup VDD VSS VG TAPA S1 PB PDH PDB STARTED
 
 * ------------------------------------------------------------------------------
 * Sensing branch
 * ------------------------------------------------------------------------------
-* one eighth of a core branch, against a sink mirrored from the OTA bias
-XMPS   SENSE VG    VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=12 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMNS1  SENSE NB    VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One sixth of a core branch into a kit resistor. The detector trips on the
+* nMOS threshold, not on a current taken from VDD, so a brown-out cannot
+* release it at low core current. The threshold falls with temperature and
+* process the way the core's dead zone does.
+XMPS   SENSE VG    VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* Extra sink while not started raises the release current above the drop-out
-* current, so a slow collapse is seen as a brown-out.
-XMNS2  SENSE NB    SX  VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNS3  SX    INJ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 800 kohm until release, 1.4 Mohm after it, for hysteresis in current
+XRSA1  SENSE SA1   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA2  SA1   SA2   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA3  SA2   SA3   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA4  SA3   SA4   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA5  SA4   SA5   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA6  SA5   SA6   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA7  SA6   SA7   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSA8  SA7   SB    VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSB1  SB    SC1   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSB2  SC1   SC2   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSB3  SC2   SC3   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSB4  SC3   SC4   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSB5  SC4   SC5   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRSB6  SC5   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XMSB   SB    INJ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMNSP  SENSE PDH   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* threshold detector, about 60 nA of pull-up from the OTA bias line
+XMD    DET   SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDU   DET   PB    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The bias line is dead in power-down, so DET is held high there.
+XMDP   DET   PDB   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Hysteretic inverter
 * ------------------------------------------------------------------------------
-XMH1   HP    SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH2   INJ   SENSE HP  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH3   INJ   SENSE HN  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH4   HN    SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH5   HP    INJ   VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH6   HN    INJ   VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH1   HP    DET   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2   RUN   DET   HP  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH3   RUN   DET   HN  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4   HN    DET   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH5   HP    RUN   VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH6   HN    RUN   VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* STARTED
+* INJ and STARTED
+XMI3   INJ   RUN   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI4   INJ   RUN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMI1   STARTED INJ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2   STARTED INJ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
