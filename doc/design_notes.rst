@@ -16,28 +16,34 @@ Each failure below was met while bringing the first circuit up at typical. The r
      - Fix
    * - VREF sigma 10.9 mV at tt (mismatch bench)
      - The OTA load mirror was 8 um2 and the input pair 160 um2, and the tap offset reaches VREF with a gain near 7.
-     - Longer load, larger pair, then load degeneration. The bench now reads 3.1 to 3.5 mV.
+     - Longer load, larger pair, wide unit resistors for the pair degeneration. The bench read 3.34 mV at tt in the CI run of commit f5167b9.
    * - Power-down current 0.62 uA at ff, 125 C (powerdown bench)
      - Minimum-length inverters in the core, start-up and PD blocks leaked about 0.2 uA each.
-     - Every inverter inside the macro has L = 0.5 um. The bench now reads 8 nA.
+     - Every inverter inside the macro has L = 0.5 um. The bench read 11 nA at ff in the CI run of commit f5167b9.
    * - Phase margin 30 degrees at tt (loop bench)
      - A Miller capacitor of 1.8 pF and a 5 uA second stage against a VG line of about 13 pF.
-     - Miller capacitor of 4.6 pF and a 10 uA second stage. The bench now reads 60 degrees or more.
+     - Miller capacitor of 4.6 pF and a 10 uA second stage. The bench read 61.8 degrees or more in the CI run of commit f5167b9.
    * - STARTED 13.8 us after PD at tt and 22 us at ss (wakeup bench)
      - The Miller capacitor limits the VG slew to Itail/Cc, and the fall of VG drags S1 below ground. A 4 uA sink on VG lost to the 10 uA second-stage load.
-     - The start-up pushes about 4 uA into S1 until release. STARTED now comes 2.5 to 5 us after PD.
+     - The start-up pushes about 4 uA into S1 until release. STARTED came 2.5 to 4.9 us after PD in the CI run of commit f5167b9.
    * - One mismatch sample read VREF 123 mV (mismatch bench, operating point)
      - The operating point landed on a false state that the part does not reach from power-down. A wake-up transient of the same sample gave 504 mV.
      - The mismatch bench takes VREF after a wake-up from power-down.
    * - Output noise 224 uVrms at tt (noise bench)
      - The OTA load mirror gave two thirds of the noise power.
-     - Degeneration of about 300 kohm on each load device, 151 uVrms. The stretch row is still missed.
+     - Degeneration of about 300 kohm on each load device gave 151 uVrms. The later change for the brown-out (2 uA tail, degenerated pair, 100 kohm on the load) raised it to 191 uVrms at ff in the CI run of commit f5167b9, and the stretch row is missed.
    * - The trim search lost a point (trim bench)
      - ngspice wrote its messages and the point lines into one file, and a message split a line.
      - Messages go to a file of their own.
    * - The start-up run did not start at -40 C (startup bench)
      - The operating point with VDD at zero did not converge.
      - The run starts from all nodes at 0 V, which is the true state with VDD at zero.
-   * - READY early after a 1.0 V brown-out at 125 C (startup bench, full run)
-     - The release threshold follows VDD through the OTA bias, so the detector releases at 1.0 V.
-     - Not fixed yet, listed in signoff/pending.
+   * - READY early after a 1.0 V brown-out at 125 C (startup bench, CI run of commit a0bbbb0: 7.7 us at tt, 5.8 us at ff)
+     - The release threshold came from the OTA bias, a resistor from VDD, so it fell with the supply and the detector released again at 1.0 V.
+     - First attempt: the sensing current runs into a kit resistor and an nMOS detector trips on its own threshold, which does not follow VDD. STARTED then stayed low through the dip, but READY still rose 0.92 us early at tt and 125 C (`signoff sim` startup run), because the OTA left saturation slowly when VDD returned and VREF overshot to 1.17 V.
+   * - VREF overshoot to 1.17 V after the brown-out (startup bench, tt, 125 C)
+     - With 1 uA of tail and a 4.6 pF Miller capacitor, S1 and VG slew at about 0.2 V/us, so the OTA took about 6 us to leave saturation.
+     - Second attempt: 2 uA of tail, with 35 kohm in each source of the input pair to keep the gm, and the load degeneration cut to 100 kohm so that M4 stays saturated at ff and 125 C. The startup row was met at every corner in the CI run of commit f5167b9 (worst 12.4 us), and READY never rose early there.
+   * - ngspice stopped with a time reversal in the Icarus shim (startup bench, ss with 125 C, CI run of commit a0bbbb0)
+     - The error names the Icarus shim of d_cosim. Its cause was not investigated.
+     - Not seen in the CI run of commit f5167b9, whose waveforms differ. It can come back with any change of the circuit.

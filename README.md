@@ -44,34 +44,36 @@ READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT
 
 ## 3. Results
 
-The following figures come from the schematic (no layout is extracted yet), from `signoff run signoff/corvane.toml` as run by `.ci/run` on commit a0bbbb0 on 2026-12-22. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low.
+The following figures come from the schematic (no layout is extracted yet), from `signoff run signoff/corvane.toml` as run by `.ci/run` on commit f5167b9 on 2026-12-22. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low.
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| TC after trim, box method | at most 100 ppm/C | 54.9 ppm/C | tt | met |
-| Line regulation, 1.62 to 1.98 V | at most 8 mV | 2.52 mV | ff | met |
-| VREF mismatch sigma before trim | at most 5 mV | 3.11 mV | tt, 30 seeds | met |
-| Wake-up, COUNT = 8, 2 pF | at most 25 us | 16.0 us | ss, PTAT 15 | met |
-| Supply current | at most 40 uA | 28.2 uA | tt, PTAT 15 | met |
-| Power-down current | at most 0.5 uA | 0.0077 uA | ff, PTAT 0 | met |
-| OTA loop phase margin | at least 50 deg | 60.1 deg | ss, PTAT 0 | met |
-| VREF before trim, typical | 0.495 to 0.505 V | 0.5024 V | tt | met |
-| VREF before trim, every corner | 0.45 to 0.55 V | 0.5115 V | ss | met |
-| Start-up, hot and cold | at most 20 us | 17.0 us where measured | ss, -40 C | missed (pending) |
-| TC, stretch | at most 50 ppm/C | 54.9 ppm/C | tt | missed, stretch |
-| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 158 uVrms | ff | missed, stretch |
+| TC after trim, box method | at most 100 ppm/C | 41.6 ppm/C | ff | met |
+| Line regulation, 1.62 to 1.98 V | at most 8 mV | 1.53 mV | ff | met |
+| VREF mismatch sigma before trim | at most 5 mV | 3.34 mV | tt, 30 seeds | met |
+| Wake-up, COUNT = 8, 2 pF | at most 25 us | 15.0 us | ss, PTAT 0 | met |
+| Supply current | at most 40 uA | 30.0 uA | tt, PTAT 15 | met |
+| Power-down current | at most 0.5 uA | 0.011 uA | ff, PTAT 15 | met |
+| OTA loop phase margin | at least 50 deg | 61.8 deg | ss, PTAT 0 | met |
+| VREF before trim, typical | 0.495 to 0.505 V | 0.5032 V | tt | met |
+| VREF before trim, every corner | 0.45 to 0.55 V | 0.5121 V | ss | met |
+| Start-up, hot and cold | at most 20 us | 12.4 us | ss, -40 C | met |
+| TC, stretch | at most 50 ppm/C | 41.6 ppm/C | ff | met |
+| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 191 uVrms | ff | missed, stretch |
 
 The trim search of the same run chose these codes.
 
 | Corner | PTAT code | Output code | VREF at 20 C |
 |---|---|---|---|
-| tt | 8 | 4 | 0.5025 V |
-| ss | 9 | 3 | 0.5033 V |
-| ff | 6 | 5 | 0.4981 V |
+| tt | 8 | 4 | 0.5032 V |
+| ss | 9 | 3 | 0.5040 V |
+| ff | 7 | 5 | 0.5028 V |
 
-The wake-up bench of the same run prints the STARTED time, 2.5 us at ff, 3.5 us at tt and 5.0 us at ss after PD falls, and the OTA tail margin (source-drain voltage of the tail device), 0.25 V at ss and -40 C.
+The wake-up bench of the same run prints the STARTED time, 2.5 us at ff, 3.4 us at tt and 4.9 us at ss after PD falls, and the OTA tail margin (source-drain voltage of the tail device), 0.19 V at ss and -40 C. In the start-up bench of the same run, READY never rose while VDD was in range and VREF was outside 0.5% of its final value, in any case at any corner.
 
-The start-up row is open. At 125 C in the tt and ff corners, READY stays high through the brown-out to 1.0 V, because the release threshold of the start-up detector follows the OTA bias and so shrinks with VDD. At ss with 125 C the co-simulation stops with a time reversal in the Icarus shim. Every open item is listed with its reason in signoff/pending, which CI prints.
+The start-up detector releases at 33% to 53% of the final current. That was measured as VREF at the STARTED edge over its final value, in copies of the wake-up decks of `signoff sim` at PTAT 0, 8 and 15 with that one measure added, on the circuit of commit f5167b9. On the same circuit, `signoff sim signoff/corvane.toml mismatch --samples 300` (what `make mismatch300` runs) woke 300 mismatch samples from power-down at each corner, and every sample started, with a VREF sigma before trim of 3.71 mV at tt, 3.86 mV at ss and 3.55 mV at ff.
+
+Every item not yet built is listed with its reason in signoff/pending, which CI prints.
 
 ## 4. Files
 
@@ -87,12 +89,13 @@ The start-up row is open. At 125 C in the tt and ff corners, READY stays high th
 
 ## 5. Tools and use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6 and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN, because items stand in signoff/pending.
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6 and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN, because the model, the sequencer checks and the layout stand in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
 | `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
+| `make mismatch300` | wakes 300 mismatch samples from power-down at each corner, outside CI |
 | `bash .ci/run` | installs the Debian packages, checks the machine's tools and runs `make test` with an empty HOME |
 
-`.ci/run` took 193 s on this machine (8 cores) for commit a0bbbb0, of which the specification check took 186 s.
+`.ci/run` took 218 s on this machine (8 cores) for commit f5167b9, of which the specification check took 205 s.
