@@ -33,7 +33,7 @@ XMSB   SB    INJ   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 XMNSP  SENSE PDH   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* threshold detector, about 60 nA of pull-up from the OTA bias line
+* threshold detector, pulled up by 1/16 of the bias line current
 XMD    DET   SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDU   DET   PB    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
