@@ -23,13 +23,17 @@ proc measure::check_number {value what} {
     return $number
 }
 
-proc measure::check_numbers {values what {minimum 1}} {
+proc measure::check_count {values what minimum} {
     if {[catch {llength $values} count]} {
         error "$what: not a list"
     }
     if {$count < $minimum} {
         error "$what: needs at least $minimum values, got $count"
     }
+}
+
+proc measure::check_numbers {values what {minimum 1}} {
+    check_count $values $what $minimum
     set result {}
     foreach value $values {
         lappend result [check_number $value $what]
@@ -46,12 +50,7 @@ proc measure::check_code {value what} {
 
 # complex values are {re im} pairs
 proc measure::check_complexes {values what {minimum 1}} {
-    if {[catch {llength $values} count]} {
-        error "$what: not a list"
-    }
-    if {$count < $minimum} {
-        error "$what: needs at least $minimum values, got $count"
-    }
+    check_count $values $what $minimum
     set result {}
     foreach value $values {
         if {[catch {llength $value} parts] || $parts != 2} {
