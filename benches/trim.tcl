@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set root     [pwd]
 set folder   $env(SIGNOFF_DIR)
-set corner   $env(SIGNOFF_CORNER)
 set supply   $env(SIGNOFF_VDD)
 
 set temps      {-40 -20 0 20 40 60 85 105 125}
@@ -76,12 +75,7 @@ proc simulate {name points} {
     if {$failed} {
         error "trim: ngspice failed on $name: $message"
     }
-    set text ""
-    foreach path [list $log $messages] {
-        set channel [open $path r]
-        append text [read $channel]
-        close $channel
-    }
+    set text [measure::read_text $log trim][measure::read_text $messages trim]
     if {[regexp -line {^.*(Error|error:).*$} $text error_line]} {
         error "trim: ngspice reported on $name: $error_line"
     }

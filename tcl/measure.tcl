@@ -115,6 +115,22 @@ proc measure::complex_divide {a b} {
 }
 
 # ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+proc measure::read_text {path who} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$who: no readable file \"$path\""
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# ------------------------------------------------------------------------------
 # ngspice tables
 # ------------------------------------------------------------------------------
 # Written by wrdata with wr_singlescale and wr_vecnames set. The first line
@@ -123,15 +139,7 @@ proc measure::complex_divide {a b} {
 # vector written twice in a row would read as complex.
 
 proc measure::read_table {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "read_table: no readable file \"$path\""
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_text $path read_table]
 
     # header
     set lines [split $text \n]
@@ -213,15 +221,7 @@ proc measure::read_table {path} {
 # vector of length one. Any other line is an error.
 
 proc measure::read_values {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "read_values: no readable file \"$path\""
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_text $path read_values]
 
     set values [dict create]
     set line_number 0
