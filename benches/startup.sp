@@ -17,9 +17,10 @@ Corvane start-up with the sequencer
 .include include/logic_driver.spice
 .include include/trim_pins.spice
 .include include/corvane_seq_io.spice
-.param vdig = 1.8
-.param edge = 5n
-.param top  = {vdd}
+.param ptat_code = 8
+.param vdig      = 1.8
+.param edge      = 5n
+.param top       = {vdd}
 
 .model corvane_seq_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/seq/corvane_seq_cosim.vvp"]
@@ -53,7 +54,7 @@ XDC2 count_low  count2 vdig 0 logic_driver
 XDC1 count_low  count1 vdig 0 logic_driver
 XDC0 count_low  count0 vdig 0 logic_driver
 
-XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat=8 trim=4
+XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
 XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
 CL   vref 0 2p
 XSEQ clk pd started count3 count2 count1 count0 ready vdig 0 corvane_seq_io

@@ -49,6 +49,7 @@ foreach {name start stop} $cases {
         $window_vdd $final $tolerance [expr {min($vdd_min, 0.999 * [lindex $vdd end])}] \
         [expr {0.5 * [lindex $vdd end]}]]
     puts [format "%s: settled %.2f us, READY early %.3f us" $name [expr {$settle * 1e6}] [expr {$early * 1e6}]]
+    puts [format "vref_peak_v = %.4f" [measure::worst $window_vref max]]
     if {$early > 0} {
         set settle 1e-3
     }

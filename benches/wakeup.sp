@@ -52,10 +52,14 @@ meas tran t_low  when v(vref)=band_low  cross=last
 let t_settle = max(t_high, t_low)
 let wake_us = (max(t_ready, t_settle) - t_pd)*1e6
 let started_us = (t_started - t_pd)*1e6
+meas tran vref_peak_v max v(vref) from=5u to=59.9u
+meas tran vref_started find v(vref) at=$&t_started
+let release_fraction = vref_started/vref_v
 meas tran tail_node find v(xdut.xbody.xota.tail) at=59.9u
 let tail_vsd_v = v(vdd)[length(v(vdd))-1] - tail_node
 echo "wake_us = $&wake_us"
 echo "started_us = $&started_us"
 echo "tail_vsd_v = $&tail_vsd_v"
+echo "release_fraction = $&release_fraction"
 .endc
 .end
