@@ -16,7 +16,7 @@ XBODY  VDD VSS PD PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0 VREF STARTED VG VG
 XCORE  VDD VSS VG TAPA TAPB VREF PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0
 +      corvane_core
 XOTA   VDD VSS TAPB TAPA VGO S1 PDH PB NB corvane_ota
-XSTART VDD VSS VG TAPA S1 PB PDH PDB STARTED corvane_startup
+XSTART VDD VSS VG TAPA S1 PB NB PDH PDB STARTED corvane_startup
 XPD    VDD VSS PD PDH PDB VG S1 VREF corvane_pd
 
 * ------------------------------------------------------------------------------

@@ -14,9 +14,8 @@ XMB4   PDH  PDB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * VG pull-up, mirrors off
 XMPU   VG   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The Miller capacitor kicks S1 up on entry, so S1 is clamped low to keep the
-* second stage from fighting the VG pull-up.
-XMCL   S1   PDH  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* S1 is held at VDD, so the output device is off on entry and at wake-up
+XMCL   S1   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VREF to ground
 XMRD   VREF PDH  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Junctions: AD = AS = 0.29 W and PD = PS = 2 (W + 0.29 nf) on every MOS.
 
-.subckt corvane_startup VDD VSS VG TAPA S1 PB PDH PDB STARTED
+.subckt corvane_startup VDD VSS VG TAPA S1 PB NB PDH PDB STARTED
 
 * ------------------------------------------------------------------------------
 * Sensing branch
@@ -65,14 +65,16 @@ XMJ2   J2    STARTED J1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 XMJ3   TAPA  PDH     J2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Slew boost into S1
+* Slew boost
 * ------------------------------------------------------------------------------
-* About 4 uA into the OTA first-stage output while starting, released with the
-* injection. The Miller capacitor alone slews the mirror gates at Itail/Cc,
-* which is too slow at ss and -40 C, and a direct VG sink loses to the second
-* stage load once the Miller capacitor has pulled S1 below ground.
+* While starting, about 4 uA into S1 holds the output device off and 8 uA
+* out of VG pulls the mirror gates down. Both are released with the
+* injection, after which the Miller capacitor sets a slow final approach and
+* VREF does not overshoot.
 XMB1   B1    PB      VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 XMB2   B2    STARTED B1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3   S1    PDH     B2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK1   K1    NB      VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+XMK2   VG    INJ     K1  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends corvane_startup

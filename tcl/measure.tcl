@@ -114,6 +114,21 @@ proc measure::complex_divide {a b} {
                  [expr {($ai * $br - $ar * $bi) / $denominator}]]
 }
 
+# Magnitude in dB of each complex value
+proc measure::magnitude_db {values} {
+    set values [check_complexes $values "magnitude_db: values"]
+    set result {}
+    foreach value $values {
+        lassign $value real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "magnitude_db: zero magnitude"
+        }
+        lappend result [expr {20 * log10($magnitude)}]
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------

@@ -423,6 +423,27 @@ test average-2.6 {garbled time} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ------------------------------------------------------------------------------
+# Magnitude in dB
+# ------------------------------------------------------------------------------
+
+test magnitude_db-1.1 {known magnitudes, real and imaginary} -body {
+    measure::magnitude_db {{10 0} {0 -0.1} {3 4}}
+} -match close -result {20 -20 13.979400087}
+
+test magnitude_db-1.2 {a factor of 2 is 6 dB} -body {
+    lassign [measure::magnitude_db {{1 1} {2 2}}] low high
+    format %.4f [expr {$high - $low}]
+} -result 6.0206
+
+test magnitude_db-1.3 {zero magnitude fails} -body {
+    measure::magnitude_db {{1 0} {0 0}}
+} -returnCodes error -match glob -result {*zero magnitude*}
+
+test magnitude_db-1.4 {a garbled value fails} -body {
+    measure::magnitude_db {{1 0} {x 0}}
+} -returnCodes error -match glob -result {*magnitude_db*}
+
+# ------------------------------------------------------------------------------
 # tian_loop_gain
 # ------------------------------------------------------------------------------
 # Runs worked by hand from node admittances. With y11 = 1, y22 = 1, y12 = 0

@@ -1,0 +1,40 @@
+Corvane supply rejection
+* ------------------------------------------------------------------------------
+* psrr.sp -- VREF against supply ripple, with the loop gain beside it
+* ------------------------------------------------------------------------------
+* The loop gain is taken by Tian's method in the same deck, so that the
+* rejection at the crossover comes from the same operating point.
+.include ../design/corvane.spice
+.include include/logic_driver.spice
+.include include/trim_pins.spice
+.param ptat_code = 8
+.param vdig      = 1.8
+
+VDD  vdd  0 dc {vdd} ac 1
+VDIG vdig 0 {vdig}
+VPD  pd_source 0 0
+XDPD pd_source pd vdig 0 logic_driver
+XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
+
+XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started vg vgo corvane_body
+CL   vref 0 2p
+
+* injection pair, silent during the supply run
+VI   vg  vgo dc 0 ac 0
+II   0   vg  dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10 10meg
+wrdata supply_ripple.txt v(vref)
+alter VDD acmag=0
+alter VI acmag=1
+ac dec 40 10 10meg
+wrdata inject_voltage.txt v(vg) i(VI)
+alter VI acmag=0
+alter II acmag=1
+ac dec 40 10 10meg
+wrdata inject_current.txt v(vg) i(VI)
+.endc
+.end

@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------
+# psrr.tcl -- supply rejection at set frequencies and at the crossover
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set ripple  [measure::read_table [file join $folder supply_ripple.txt]]
+set voltage [measure::read_table [file join $folder inject_voltage.txt]]
+set current [measure::read_table [file join $folder inject_current.txt]]
+
+set freqs [dict get $ripple frequency]
+foreach table [list $voltage $current] {
+    if {[dict get $table frequency] ne $freqs} {
+        error "psrr.tcl: the three runs have different frequencies"
+    }
+}
+set rejection [measure::magnitude_db [dict get $ripple v(vref)]]
+
+# loop crossover
+set loop [measure::tian_loop_gain \
+    [dict get $voltage v(vg)] [dict get $voltage i(VI)] \
+    [dict get $current v(vg)] [dict get $current i(VI)]]
+set crossover [dict get [measure::phase_margin $freqs $loop] crossover]
+
+foreach {name frequency} [list psrr_1k_db 1e3 psrr_100k_db 1e5 psrr_1m_db 1e6 \
+        psrr_crossover_db $crossover] {
+    puts [format "%s = %.2f" $name [measure::interp $freqs $rejection $frequency]]
+}
+puts [format "crossover_khz = %.2f" [expr {$crossover / 1e3}]]
+puts [format "psrr_worst_db = %.2f" [measure::worst $rejection max]]
