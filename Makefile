@@ -6,14 +6,19 @@ SIGNOFF  ?= signoff
 NGSPICE  ?= ngspice
 IVERILOG ?= iverilog
 TCLSH    ?= tclsh
+MAGIC    ?= magic
+PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 PDK_ROOT ?= /opt/pdk
 CORNER   ?= tt_027C_1v80
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP  := build/seq/corvane_seq_cosim.vvp
 SEQ_SRC  := rtl/corvane_seq.sv rtl/corvane_seq_cosim.sv
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 
-.PHONY: all wakeup test measure signoff mismatch300 tools clean
+.PHONY: all wakeup test measure signoff layout pictures mismatch300 tools clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro waking at typical
@@ -35,6 +40,27 @@ $(SEQ_VVP): $(SEQ_SRC) | tools
 	$(IVERILOG) -g2012 -o $@ -s corvane_seq_cosim $(SEQ_SRC)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic reads its script, then stdin, so a script that stops early would wait
+# for input. stdin is closed and the GDS removed first, so that such a run
+# fails here rather than leaving an old layout behind.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl | tools
+	@mkdir -p build/layout
+	rm -f $@ build/layout/$*.centroid
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || \
+	    { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "make: $< wrote no $@"; exit 1; }
+	@grep -E '^(centroid|$*) ' build/layout/$*.log || true
+
+pictures: $(PICTURES)
+
+doc/%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 test: measure signoff
@@ -42,7 +68,7 @@ test: measure signoff
 measure: tools $(SEQ_VVP)
 	$(TCLSH) tests/run.tcl
 
-signoff: tools $(SEQ_VVP)
+signoff: tools $(SEQ_VVP) layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -64,7 +90,7 @@ mismatch300: tools
 # ------------------------------------------------------------------------------
 tools:
 	@mkdir -p build
-	@for tool in $(SIGNOFF) $(NGSPICE) $(IVERILOG) $(TCLSH); do \
+	@for tool in $(SIGNOFF) $(NGSPICE) $(IVERILOG) $(TCLSH) $(MAGIC); do \
 	    command -v $$tool > /dev/null || { echo "make: $$tool is not installed"; exit 1; }; \
 	done
 	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || \
