@@ -12,6 +12,9 @@ set out  [file join $root build layout]
 file mkdir $out
 cd $out
 
+# Magic would load an old corvane_core.mag and add this run's cells to it.
+file delete -force corvane_core.mag
+
 # ------------------------------------------------------------------------------
 # Device shapes
 # ------------------------------------------------------------------------------
@@ -183,8 +186,7 @@ foreach name [array names shape] {
 # ------------------------------------------------------------------------------
 # Terminals
 # ------------------------------------------------------------------------------
-# Each row is placed with its left edge at x = 0 and its bottom at y = 0 for
-# now. A terminal is {side x y net}, y relative to the row bottom.
+# Each row is placed with its bottom at y = 0 for now. A terminal is {side x y net}, y relative to the row bottom.
 
 proc mos_terminals {name drain gate source bulk cx cy} {
     global shape bounds diff_shift gate_contact
@@ -229,11 +231,27 @@ proc res_terminals {name units cx cy} {
     return $terminals
 }
 
+# Rows are centred on one vertical axis.
+proc row_width {gap items} {
+    global bounds
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign $bounds([lindex $item 0]) x0 y0 x1 y1
+        set width [expr {$width + $x1 - $x0 + $gap}]
+    }
+    return $width
+}
+
+set widest 0.0
+foreach entry $rows {
+    set widest [expr {max($widest, [row_width {*}$entry])}]
+}
+
 set row_index 0
 set placed {}
 foreach entry $rows {
     lassign $entry gap items
-    set x 0.0
+    set x [snap_um [expr {($widest - [row_width $gap $items]) / 2.0}]]
     set height 0.0
     set terminals {}
     foreach item $items {
@@ -254,7 +272,6 @@ foreach entry $rows {
         set x [expr {$x + $x1 - $x0 + $gap}]
         set height [expr {max($height, $y1 - $y0)}]
     }
-    set row_width($row_index) [expr {$x - $gap}]
     set row_height($row_index) $height
     set row_terminals($row_index) $terminals
     incr row_index
@@ -271,9 +288,8 @@ set ports {VDD VSS VG TAPA TAPB VREF PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0}
 set probes {VA VB VN}
 set left_nets {TAPA TAPB}
 
-set right_edge 0.0
+set right_edge $widest
 for {set row 0} {$row < $row_count} {incr row} {
-    set right_edge [expr {max($right_edge, $row_width($row))}]
     foreach terminal $row_terminals($row) {
         lassign $terminal side x y net
         dict lappend channel_nets "$row $side" $net $x
