@@ -149,7 +149,9 @@ lappend rows [list 1.5 $row]
 lappend rows [list 1.5 [list [list r2 $r2_units]]]
 lappend rows [list 1.5 [list [list r1 $r1_units] [list r0 $r0_units]]]
 
-# weak-inversion pair, one dummy finger at each end of every row
+# weak-inversion pair, one dummy finger at each end of every row and one
+# turned finger along the bottom and top of the array
+lappend rows {1.5 {{rail}}}
 foreach units [lreverse $pair_array] {
     set row [list {edge VSS VSS VSS VSS {}}]
     foreach unit $units {
@@ -159,6 +161,7 @@ foreach units [lreverse $pair_array] {
     lappend row {edge VSS VSS VSS VSS {}}
     lappend rows [list 1.5 $row]
 }
+lappend rows {1.5 {{rail}}}
 
 # mirrors, abutted so that the wells merge
 set row [list {mirror VDD VDD VDD VDD {}}]
@@ -173,15 +176,38 @@ lappend rows [list 0 $row]
 # Generated cells
 # ------------------------------------------------------------------------------
 
-load corvane_scratch
-snap internal
-foreach name [array names shape] {
+proc row_width {gap items} {
+    global bounds
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign $bounds([lindex $item 0]) x0 y0 x1 y1
+        set width [expr {$width + $x1 - $x0 + $gap}]
+    }
+    return $width
+}
+
+proc generate {name} {
+    global shape cell bounds turn
     set generator [lindex $shape($name) 1]
     set cell($name) [magic::gencell_makecell sky130::$generator {*}[lrange $shape($name) 2 end]]
     load corvane_scratch
-    getcell $cell($name) child 0 0 parent 0 0
+    getcell $cell($name) {*}$turn($name) child 0 0 parent 0 0
     set bounds($name) [lmap value [box values] {expr {$value * 0.005}}]
 }
+
+load corvane_scratch
+snap internal
+foreach name [array names shape] {
+    set turn($name) {}
+    generate $name
+}
+
+# The edge rail is one pair finger turned a quarter, as long as a pair row.
+lassign $bounds(edge) x0 y0 x1 y1
+set rail_w [expr {round(([row_width 1.5 {edge pair pair pair edge}] - ($y1 - $y0 - 10)) * 100) / 100.0}]
+set shape(rail) [list nfet sky130_fd_pr__nfet_01v8 w $rail_w l 2 nf 1 {*}$ring]
+set turn(rail) 90
+generate rail
 
 # ------------------------------------------------------------------------------
 # Terminals
@@ -232,19 +258,22 @@ proc res_terminals {name units cx cy} {
 }
 
 # Rows are centred on one vertical axis.
-proc row_width {gap items} {
-    global bounds
-    set width [expr {-$gap}]
-    foreach item $items {
-        lassign $bounds([lindex $item 0]) x0 y0 x1 y1
-        set width [expr {$width + $x1 - $x0 + $gap}]
-    }
-    return $width
-}
-
 set widest 0.0
 foreach entry $rows {
     set widest [expr {max($widest, [row_width {*}$entry])}]
+}
+
+# Magic turns a cell a quarter clockwise, so (x, y) goes to (y, -x). The drain
+# stripe then lies along the top, the source along the bottom and the gate
+# contact at the right end. Every terminal is VSS.
+proc rail_terminals {cx cy} {
+    global shape diff_shift gate_contact
+    set w [dict get [lrange $shape(rail) 2 end] w]
+    set half_pitch [expr {(2 + 0.29) / 2.0}]
+    set gate [expr {$w / 2.0 - [dict get $diff_shift nfet] + [dict get $gate_contact nfet]}]
+    list [list top $cx [expr {$cy + $half_pitch}] VSS] \
+        [list bottom $cx [expr {$cy - $half_pitch}] VSS] \
+        [list top [expr {$cx + $gate}] $cy VSS]
 }
 
 set row_index 0
@@ -259,7 +288,9 @@ foreach entry $rows {
         lassign $bounds($name) x0 y0 x1 y1
         set cx [expr {$x - $x0}]
         set cy [expr {-$y0}]
-        if {[lindex $shape($name) 0] eq "res"} {
+        if {$name eq "rail"} {
+            lappend terminals {*}[rail_terminals $cx $cy]
+        } elseif {[lindex $shape($name) 0] eq "res"} {
             lappend terminals {*}[res_terminals $name [lindex $item 1] $cx $cy]
         } else {
             lassign $item name drain gate source bulk tag
@@ -268,7 +299,7 @@ foreach entry $rows {
                 lappend tagged($tag) [list $row_index $cx $cy]
             }
         }
-        lappend placed [list $row_index $cell($name) $cx $cy]
+        lappend placed [list $row_index $cell($name) $turn($name) $cx $cy]
         set x [expr {$x + $x1 - $x0 + $gap}]
         set height [expr {max($height, $y1 - $y0)}]
     }
@@ -393,8 +424,8 @@ snap internal
 box values 0 0 0 0
 
 foreach item $placed {
-    lassign $item row name cx cy
-    getcell $name child 0 0 parent [snap_um $cx]um [snap_um [expr {$cy + $row_bottom($row)}]]um
+    lassign $item row name orientation cx cy
+    getcell $name {*}$orientation child 0 0 parent [snap_um $cx]um [snap_um [expr {$cy + $row_bottom($row)}]]um
 }
 
 # stubs and vias
