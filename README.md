@@ -81,20 +81,23 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 |---|---|
 | design/ | the four leaves and the top level, hand-written SPICE |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| layout/ | the Magic script that draws the core from the kit's device generators, and the picture script |
 | benches/ | ngspice testbenches, their Tcl post scripts and the trim search |
 | tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, settling) |
-| tests/ | tests of the measurement code and of the co-simulation, with their inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | tests of the measurement code and of the co-simulation, with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the picture of the drawn core |
 
 ## 5. Tools and use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6 and the sky130A kit under PDK_ROOT. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN, because the model, the sequencer checks and the layout stand in signoff/pending.
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. `make pictures` also needs the klayout module of $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN, because the model, the sequencer checks and the layout stand in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
 | `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
+| `make layout` | runs each script in layout/ through Magic into build/layout (GDS, .mag and the core's centroid offsets) |
+| `make pictures` | renders each drawn cell to doc/CELL.png through KLayout's Python module |
 | `make mismatch300` | wakes 300 mismatch samples from power-down at each corner, outside CI |
 | `bash .ci/run` | installs the Debian packages, checks the machine's tools and runs `make test` with an empty HOME |
 
