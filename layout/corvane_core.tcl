@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------
 # corvane_core.tcl -- Magic layout of the bandgap core
 # ------------------------------------------------------------------------------
-# Every device is a cell from the kit's own generators. Rows of cells are
-# joined by first-metal stubs to second-metal tracks in a channel above and
-# below each row, and nets that leave a channel run on third-metal spines at
-# the right. Ports reach the top edge, except TAPA and TAPB, which leave at the
-# left edge on a matched pair of tracks.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build layout]
@@ -43,6 +38,8 @@ set gate_contact  {nfet 0.275 pfet 0.32}
 # ------------------------------------------------------------------------------
 # Wiring grid
 # ------------------------------------------------------------------------------
+# Terminals reach second-metal tracks on first-metal stubs, in a channel above
+# and below each row. Spines on third metal join the channels at the right.
 
 set track_pitch  0.56
 set track_half   0.16
@@ -212,7 +209,8 @@ generate rail
 # ------------------------------------------------------------------------------
 # Terminals
 # ------------------------------------------------------------------------------
-# Each row is placed with its bottom at y = 0 for now. A terminal is {side x y net}, y relative to the row bottom.
+# A terminal is {side x y net}, with y taken from the row bottom until the
+# channel heights are known.
 
 proc mos_terminals {name drain gate source bulk cx cy} {
     global shape bounds diff_shift gate_contact
@@ -257,12 +255,6 @@ proc res_terminals {name units cx cy} {
     return $terminals
 }
 
-# Rows are centred on one vertical axis.
-set widest 0.0
-foreach entry $rows {
-    set widest [expr {max($widest, [row_width {*}$entry])}]
-}
-
 # Magic turns a cell a quarter clockwise, so (x, y) goes to (y, -x). The drain
 # stripe then lies along the top, the source along the bottom and the gate
 # contact at the right end. Every terminal is VSS.
@@ -274,6 +266,12 @@ proc rail_terminals {cx cy} {
     list [list top $cx [expr {$cy + $half_pitch}] VSS] \
         [list bottom $cx [expr {$cy - $half_pitch}] VSS] \
         [list top [expr {$cx + $gate}] $cy VSS]
+}
+
+# Rows are centred on one vertical axis.
+set widest 0.0
+foreach entry $rows {
+    set widest [expr {max($widest, [row_width {*}$entry])}]
 }
 
 set row_index 0
