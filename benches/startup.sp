@@ -22,7 +22,13 @@ Corvane start-up with the sequencer
 .param edge      = 5n
 .param top       = {vdd}
 
-.model corvane_seq_rtl d_cosim simulation="ivlng"
+* Sequencer RTL
+* The d_cosim delay is kept above the tmax of the tran line. With a shorter
+* delay, d_cosim cuts a step back to a READY edge that Icarus has already
+* reached, and if ngspice rejects the shortened step as well, time runs
+* backwards in the Icarus shim and the run is void. READY follows the RTL by
+* 21 ns.
+.model corvane_seq_rtl d_cosim simulation="ivlng" delay=21n
 + sim_args=["$ROOT/build/seq/corvane_seq_cosim.vvp"]
 
 * Supplies, logic on the same ramp
@@ -60,7 +66,7 @@ CL   vref 0 2p
 XSEQ clk pd started count3 count2 count1 count0 ready vdig 0 corvane_seq_io
 
 .control
-tran 20n 1330u uic
+tran 20n 1330u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 linearize

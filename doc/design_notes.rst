@@ -45,5 +45,5 @@ Each failure below was met while bringing the first circuit up at typical. The r
      - With 1 uA of tail and a 4.6 pF Miller capacitor, S1 and VG slew at about 0.2 V/us, so the OTA took about 6 us to leave saturation.
      - Second attempt: 2 uA of tail, with 35 kohm in each source of the input pair to keep the gm, and the load degeneration cut to 100 kohm so that M4 stays saturated at ff and 125 C. The startup row was met at every corner in the CI run of commit f5167b9 (worst 12.4 us), and READY never rose early there.
    * - ngspice stopped with a time reversal in the Icarus shim (startup bench, ss with 125 C, CI run of commit a0bbbb0)
-     - The error names the Icarus shim of d_cosim. Its cause was not investigated.
-     - Not seen in the CI run of commit f5167b9, whose waveforms differ. It can come back with any change of the circuit.
+     - STARTED fell inside a time step of up to 20 ns, and the sequencer cleared READY at that instant. The step was longer than the 1 ns output delay of d_cosim, so d_cosim cut it back to 0.33 ns after the READY edge, which Icarus had already reached. ngspice rejected the shortened step too and retried 0.7 ns before the edge, and the Icarus shim cannot move back in time. The run log shows d_cosim reporting that XSPICE time is behind its own, followed by the two time reversals.
+     - The d_cosim delay is 21 ns, above the largest time step of 20 ns (now written on the tran line, equal to the former default), so d_cosim never cuts a step. READY follows the RTL by 21 ns in place of 1 ns. In `signoff sim` runs on 2026-12-23, the startup bench at ss and 125 C on commit a0bbbb0 stopped with the error before the change and ran through after it (its dip case then showed READY 7.1 us early, the brown-out fault above). On the circuit of commit 6be9353, ss at 125 C and tt at -40 C gave the same startup_us in every case before and after the change (worst 11.12 us and 10.66 us), and every READY edge came 20 ns later.

@@ -2,8 +2,10 @@
 * corvane_seq_io.spice -- sequencer RTL in d_cosim with pin bridges
 * ------------------------------------------------------------------------------
 * The d_cosim model corvane_seq_rtl is left to the deck, because the path of
-* the compiled RTL depends on where the deck runs:
-*   .model corvane_seq_rtl d_cosim simulation="ivlng"
+* the compiled RTL depends on where the deck runs. Its delay must exceed the
+* tmax of the deck's tran line, or Icarus can be left ahead of ngspice after a
+* rejected step:
+*   .model corvane_seq_rtl d_cosim simulation="ivlng" delay=21n
 *   + sim_args=["$ROOT/build/seq/corvane_seq_cosim.vvp"]
 
 .subckt corvane_seq_io CLK PD STARTED COUNT3 COUNT2 COUNT1 COUNT0 READY VDIG VSS
