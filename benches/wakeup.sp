@@ -10,7 +10,8 @@ Corvane wake-up with the sequencer
 .param vdig      = 1.8
 .param edge      = 5n
 
-.model corvane_seq_rtl d_cosim simulation="ivlng"
+* delay above the tmax of the tran line, as in the start-up bench
+.model corvane_seq_rtl d_cosim simulation="ivlng" delay=21n
 + sim_args=["$ROOT/build/seq/corvane_seq_cosim.vvp"]
 
 * supplies
@@ -40,7 +41,7 @@ CL   vref 0 2p
 XSEQ clk pd started count3 count2 count1 count0 ready vdig 0 corvane_seq_io
 
 .control
-tran 20n 60u
+tran 20n 60u 0 20n
 meas tran t_pd      when v(pd)=0.5*v(vdig) fall=1
 meas tran t_started when v(started)=0.5*v(vdig) rise=1
 meas tran t_ready   when v(ready)=0.5*v(vdig) rise=1

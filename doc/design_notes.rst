@@ -47,3 +47,62 @@ Each failure below was met while bringing the first circuit up at typical. The r
    * - ngspice stopped with a time reversal in the Icarus shim (startup bench, ss with 125 C, CI run of commit a0bbbb0)
      - STARTED fell inside a time step of up to 20 ns, and the sequencer cleared READY at that instant. The step was longer than the 1 ns output delay of d_cosim, so d_cosim cut it back to 0.33 ns after the READY edge, which Icarus had already reached. ngspice rejected the shortened step too and retried 0.7 ns before the edge, and the Icarus shim cannot move back in time. The run log shows d_cosim reporting that XSPICE time is behind its own, followed by the two time reversals.
      - The d_cosim delay is 21 ns, above the largest time step of 20 ns (now written on the tran line, equal to the former default), so d_cosim never cuts a step. READY follows the RTL by 21 ns in place of 1 ns. In `signoff sim` runs on 2026-12-23, the startup bench at ss and 125 C on commit a0bbbb0 stopped with the error before the change and ran through after it (its dip case then showed READY 7.1 us early, the brown-out fault above). On the circuit of commit 6be9353, ss at 125 C and tt at -40 C gave the same startup_us in every case before and after the change (worst 11.12 us and 10.66 us), and every READY edge came 20 ns later.
+
+2. Failures met in the OTA rework
+=================================
+
+The OTA was reworked so that its output is referred to VDD. Each failure below was met in `signoff sim` runs of one bench at one corner on 2026-12-23, on the schematic of the OTA, start-up and power-down stage, with the core schematic until commit 6df81bd and extracted after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PSRR +5.5 dB at 100 kHz and 1 MHz at tt, +12 dB at worst (psrr bench, first circuit)
+     - The nMOS second stage and its Miller capacitor refer VG to ground above the loop crossover, so the mirrors see part of the ripple across their VSG.
+     - pMOS second stage from VDD with a folded first stage whose load sits at VDD. Above the crossover the Miller capacitor makes the output device a diode from VDD, so VG follows VDD. The bench then read -9 to -12 dB at worst and -23 to -26 dB at 1 MHz over the three corners.
+   * - Relaxation oscillation at wake-up, period about 8 us, VREF peaking at 1.09 V (wave run at tt, second noise attempt)
+     - The slew boost held S1 at VDD while the second-stage sink pulled VG down, so after release S1 had to fall about 1 V through the Miller capacitor. VG overshot to ground, and the ringing pulled the sensing current under the lower threshold, so STARTED fell and the injection returned.
+     - The boost into S1 stays, and a sink of about 8 uA on VG is released with it. After release the output device is alive and the Miller capacitor sets a slow final approach. The wakeup bench read a VREF peak of 0.50 to 0.55 V.
+   * - Phase margin 36 to 38 degrees at tt (loop bench, second noise attempt)
+     - Mirror devices stacked to L = 40 put about 4 pF on the mirror nodes of the symmetric first stage, a pole near 500 kHz.
+     - Folded cascode. Its sinks sit on a bias line, so their size adds no pole in the signal path.
+   * - VREF sigma 5.24 mV at tt (mismatch bench, folded cascode with a 1 uA pMOS load of 64 um2)
+     - The pMOS load ran in weak inversion, so its mismatch reached the input as a current error at full weight.
+     - Load current halved to 0.5 uA in 8 by 8 um devices, sinks of three L = 20 devices in series. The bench read 3.25 mV on the schematic core, and 4.43 mV after the core was extracted and the samples drawn again.
+   * - VREF held at 0.29 V for about 10 us after release (wave run at tt)
+     - The tail came up before the sinks, whose bias line charges about 12 pF. The tail current charged the pair's n-well and gates to VDD, and the sinks then discharged that charge with only 1 uA of margin over the tail.
+     - The tail is mirrored from the sink line, so it follows the sinks at wake-up, and the sink line runs at 4 uA. VREF settled 8 us after PD at tt.
+   * - Line regulation read 0.141 mV, which signoff took for a unit error (trim bench, tt)
+     - The new OTA rejects the supply by about 60 dB at low frequency.
+     - The trim bench lists line_mv under as_printed.
+
+3. Output noise
+===============
+
+The noise stretch row was given three recorded attempts. Each figure is the noise bench at tt and PTAT code 8 unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Attempt
+     - OTA
+     - Noise
+     - Loop margin
+   * - 1
+     - Symmetric first stage (pMOS pair, nMOS mirrors folded onto a pMOS mirror), single mirror devices of L = 20, 2 uA a side
+     - 171 uVrms
+     - 52 degrees
+   * - 2
+     - As 1, with every nMOS mirror device two L = 20 devices in series and a pMOS fold mirror of 16 by 4 um
+     - 143 to 147 uVrms
+     - 36 to 38 degrees
+   * - 3
+     - Folded cascode, 2 uA a side, sinks of three L = 20 devices in series, pMOS load of 0.5 uA
+     - 124 uVrms (120 at ss, 132 at ff)
+     - 59 degrees or more at every corner
+
+Attempt 3 is kept, because it holds every binding row with the most margin. In its noise run at tt, with the core extracted, the input pair gives 48 uVrms, the NB bias diode 28 uVrms through the second-stage sink, the pMOS load 30 uVrms, the sinks about 45 uVrms and the core mirrors and pair most of the rest. The stretch row stays missed at 120 to 132 uVrms, and it is listed in signoff/pending. The levers left are a longer NB diode and second-stage sink, which slowed the wake-up when tried because the start-up's VG sink shares that line, and more current in the input pair, which the supply row allows only in part (34.2 uA at PTAT 15 against 40 uA).

@@ -29,7 +29,7 @@ The plan was reviewed before design by working concrete cases through it, and a 
    * - F3
      - On PD entry the Miller capacitor kicks the second-stage gate up, and that stage fights the VG pull-up.
      - serious
-     - PD clamps the OTA first-stage output (S1) to VSS.
+     - PD clamps the OTA first-stage output (S1). Since the OTA rework the output device is a pMOS from VDD, so S1 is held at VDD, which keeps it off.
      - powerdown bench, entered from a running state and averaged from 20 us later, and a second macro that starts in PD.
    * - F4
      - The mismatch budget missed MP1 against MP2 and the tap ratios, so the true sigma was 4.3 to 4.6 mV.
@@ -49,7 +49,7 @@ The plan was reviewed before design by working concrete cases through it, and a 
    * - F7
      - VG slews from VDD at 0.1 to 0.3 V/us, so READY comes late at ss and -40 C.
      - serious
-     - The start-up pushes about 4 uA into S1 until release, beside the injection into TAPA, and the OTA tail carries 2 uA with a degenerated pair.
+     - Until release the start-up pushes about 4 uA into S1 and sinks about 8 uA from VG, beside the injection into TAPA. The OTA tail carries 4 uA.
      - wakeup bench prints the STARTED time at PTAT 0, 8 and 15. The slowslew run comes later.
    * - F8
      - COUNT = 0 raises READY while VREF is near half its final value.
@@ -82,7 +82,72 @@ The plan was reviewed before design by working concrete cases through it, and a 
      - An analog configuration for the drawn core and OTA, with trim and loop on the extracted netlists.
      - comes with the layout (analog_extracted_rows in signoff/pending).
 
-2. Open at this revision
+2. Findings on the first circuit and the layout plan
+====================================================
+
+The first whole circuit was reviewed as netlists and waveforms (R1 to R5), and the plan for its layout and later work was reviewed by working cases by hand (L1 to L5). The table below keeps each finding with its fix and the bench, test or make target that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - VREF amplified supply ripple above the loop crossover (+5.5 dB at 100 kHz and 1 MHz at tt, +7.4 dB at 100 kHz at ss), in the band where the buck switches.
+     - serious
+     - OTA output referred to VDD: folded-cascode first stage with its load at VDD, pMOS second stage from VDD.
+     - psrr bench at PTAT 0, 8 and 15 at every corner, printing PSRR at 1 kHz, 100 kHz, 1 MHz, at the crossover and the worst from 10 Hz to 10 MHz.
+   * - R2
+     - Output noise 191 uVrms against the 100 uVrms stretch row, about 90% from the OTA.
+     - minor
+     - Source resistors of the pair removed, 2 uA a side, long stacked sinks on a bias line. Three recorded attempts leave 120 to 132 uVrms.
+     - noise bench with its contributions; the attempts are in the design notes, and the miss is listed in signoff/pending.
+   * - R3
+     - VREF peaked at 1.6 to 2.6 times its final value in every start-up case.
+     - minor
+     - The slew boost into S1 and a VG sink are released with the injection, and the pMOS output device is alive during the final approach.
+     - wakeup and startup benches print vref_peak_v; make slowslew and make fastslew.
+   * - R4
+     - The release point in the README came from decks that the project did not hold.
+     - minor
+     - The wakeup bench prints VREF at the STARTED edge over its final value.
+     - wakeup bench, release_fraction at every corner and PTAT code.
+   * - R5
+     - ngspice stopped once with a time reversal in the Icarus shim of d_cosim.
+     - serious
+     - The d_cosim output delay (21 ns) is kept above the largest time step (20 ns), so d_cosim never cuts a step back behind an edge that Icarus has passed.
+     - startup bench at ss and 125 C on the revision that failed and on this one (design notes); the wakeup bench carries the same setting.
+   * - L1
+     - A capacitor from VG to VDD cannot reach 0 dB at the crossover.
+     - serious
+     - As R1.
+     - psrr bench, crossover figure beside the loop margin.
+   * - L2
+     - No check saw the placement of the matched devices.
+     - serious
+     - The core layout script prints the centroid offsets, and the core configuration holds them to 0.5 um. The planted layout fault moves MN1 off the centre.
+     - signoff/corvane_core.toml, rows centroid_pair and centroid_mirror and its fault entry.
+   * - L3
+     - A sequencer bench that checks the 0.5% band below the least safe COUNT fails correct RTL.
+     - serious
+     - The band check applies from the least safe COUNT up.
+     - comes with the sequencer bench, which is listed in signoff/pending.
+   * - L4
+     - The mirror pattern A B C C B A A B C is not common-centroid.
+     - minor
+     - A B C C A B B C A with a dummy finger at each end.
+     - centroid_mirror row of the core configuration (0 um as drawn).
+   * - L5
+     - A reset test that starts with PD high cannot catch a reset on PD alone.
+     - serious
+     - The reset test also starts with PD and STARTED low.
+     - comes with the Icarus reset test, which is listed in signoff/pending.
+
+3. Open at this revision
 ========================
 
-The output noise stretch row is missed, because the degenerated input pair and the less degenerated load that the brown-out fix needed added noise. Start-up with forced offsets of both signs, the long runs, the model, the sequencer checks and the layout are listed in signoff/pending.
+The output noise stretch row is missed after three recorded attempts. The model, the sequencer checks and their planted faults are listed in signoff/pending.
