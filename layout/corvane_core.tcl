@@ -1,16 +1,14 @@
 # ------------------------------------------------------------------------------
 # corvane_core.tcl -- Magic layout of the bandgap core
 # ------------------------------------------------------------------------------
-# Every device is a cell from the kit's own generators. Rows of cells are
-# joined by first-metal stubs to second-metal tracks in a channel above and
-# below each row, and nets that leave a channel run on third-metal spines at
-# the right. Ports reach the top edge, except TAPA and TAPB, which leave at the
-# left edge on a matched pair of tracks.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build layout]
 file mkdir $out
 cd $out
+
+# Magic would load an old corvane_core.mag and add this run's cells to it.
+file delete -force corvane_core.mag
 
 # ------------------------------------------------------------------------------
 # Device shapes
@@ -40,6 +38,8 @@ set gate_contact  {nfet 0.275 pfet 0.32}
 # ------------------------------------------------------------------------------
 # Wiring grid
 # ------------------------------------------------------------------------------
+# Terminals reach second-metal tracks on first-metal stubs, in a channel above
+# and below each row. Spines on third metal join the channels at the right.
 
 set track_pitch  0.56
 set track_half   0.16
@@ -146,7 +146,9 @@ lappend rows [list 1.5 $row]
 lappend rows [list 1.5 [list [list r2 $r2_units]]]
 lappend rows [list 1.5 [list [list r1 $r1_units] [list r0 $r0_units]]]
 
-# weak-inversion pair, one dummy finger at each end of every row
+# weak-inversion pair, one dummy finger at each end of every row and one
+# turned finger along the bottom and top of the array
+lappend rows {1.5 {{rail}}}
 foreach units [lreverse $pair_array] {
     set row [list {edge VSS VSS VSS VSS {}}]
     foreach unit $units {
@@ -156,6 +158,7 @@ foreach units [lreverse $pair_array] {
     lappend row {edge VSS VSS VSS VSS {}}
     lappend rows [list 1.5 $row]
 }
+lappend rows {1.5 {{rail}}}
 
 # mirrors, abutted so that the wells merge
 set row [list {mirror VDD VDD VDD VDD {}}]
@@ -170,21 +173,44 @@ lappend rows [list 0 $row]
 # Generated cells
 # ------------------------------------------------------------------------------
 
-load corvane_scratch
-snap internal
-foreach name [array names shape] {
+proc row_width {gap items} {
+    global bounds
+    set width [expr {-$gap}]
+    foreach item $items {
+        lassign $bounds([lindex $item 0]) x0 y0 x1 y1
+        set width [expr {$width + $x1 - $x0 + $gap}]
+    }
+    return $width
+}
+
+proc generate {name} {
+    global shape cell bounds turn
     set generator [lindex $shape($name) 1]
     set cell($name) [magic::gencell_makecell sky130::$generator {*}[lrange $shape($name) 2 end]]
     load corvane_scratch
-    getcell $cell($name) child 0 0 parent 0 0
+    getcell $cell($name) {*}$turn($name) child 0 0 parent 0 0
     set bounds($name) [lmap value [box values] {expr {$value * 0.005}}]
 }
+
+load corvane_scratch
+snap internal
+foreach name [array names shape] {
+    set turn($name) {}
+    generate $name
+}
+
+# The edge rail is one pair finger turned a quarter, as long as a pair row.
+lassign $bounds(edge) x0 y0 x1 y1
+set rail_w [expr {round(([row_width 1.5 {edge pair pair pair edge}] - ($y1 - $y0 - 10)) * 100) / 100.0}]
+set shape(rail) [list nfet sky130_fd_pr__nfet_01v8 w $rail_w l 2 nf 1 {*}$ring]
+set turn(rail) 90
+generate rail
 
 # ------------------------------------------------------------------------------
 # Terminals
 # ------------------------------------------------------------------------------
-# Each row is placed with its left edge at x = 0 and its bottom at y = 0 for
-# now. A terminal is {side x y net}, y relative to the row bottom.
+# A terminal is {side x y net}, with y taken from the row bottom until the
+# channel heights are known.
 
 proc mos_terminals {name drain gate source bulk cx cy} {
     global shape bounds diff_shift gate_contact
@@ -229,11 +255,30 @@ proc res_terminals {name units cx cy} {
     return $terminals
 }
 
+# Magic turns a cell a quarter clockwise, so (x, y) goes to (y, -x). The drain
+# stripe then lies along the top, the source along the bottom and the gate
+# contact at the right end. Every terminal is VSS.
+proc rail_terminals {cx cy} {
+    global shape diff_shift gate_contact
+    set w [dict get [lrange $shape(rail) 2 end] w]
+    set half_pitch [expr {(2 + 0.29) / 2.0}]
+    set gate [expr {$w / 2.0 - [dict get $diff_shift nfet] + [dict get $gate_contact nfet]}]
+    list [list top $cx [expr {$cy + $half_pitch}] VSS] \
+        [list bottom $cx [expr {$cy - $half_pitch}] VSS] \
+        [list top [expr {$cx + $gate}] $cy VSS]
+}
+
+# Rows are centred on one vertical axis.
+set widest 0.0
+foreach entry $rows {
+    set widest [expr {max($widest, [row_width {*}$entry])}]
+}
+
 set row_index 0
 set placed {}
 foreach entry $rows {
     lassign $entry gap items
-    set x 0.0
+    set x [snap_um [expr {($widest - [row_width $gap $items]) / 2.0}]]
     set height 0.0
     set terminals {}
     foreach item $items {
@@ -241,7 +286,9 @@ foreach entry $rows {
         lassign $bounds($name) x0 y0 x1 y1
         set cx [expr {$x - $x0}]
         set cy [expr {-$y0}]
-        if {[lindex $shape($name) 0] eq "res"} {
+        if {$name eq "rail"} {
+            lappend terminals {*}[rail_terminals $cx $cy]
+        } elseif {[lindex $shape($name) 0] eq "res"} {
             lappend terminals {*}[res_terminals $name [lindex $item 1] $cx $cy]
         } else {
             lassign $item name drain gate source bulk tag
@@ -250,11 +297,10 @@ foreach entry $rows {
                 lappend tagged($tag) [list $row_index $cx $cy]
             }
         }
-        lappend placed [list $row_index $cell($name) $cx $cy]
+        lappend placed [list $row_index $cell($name) $turn($name) $cx $cy]
         set x [expr {$x + $x1 - $x0 + $gap}]
         set height [expr {max($height, $y1 - $y0)}]
     }
-    set row_width($row_index) [expr {$x - $gap}]
     set row_height($row_index) $height
     set row_terminals($row_index) $terminals
     incr row_index
@@ -271,9 +317,8 @@ set ports {VDD VSS VG TAPA TAPB VREF PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0}
 set probes {VA VB VN}
 set left_nets {TAPA TAPB}
 
-set right_edge 0.0
+set right_edge $widest
 for {set row 0} {$row < $row_count} {incr row} {
-    set right_edge [expr {max($right_edge, $row_width($row))}]
     foreach terminal $row_terminals($row) {
         lassign $terminal side x y net
         dict lappend channel_nets "$row $side" $net $x
@@ -377,8 +422,8 @@ snap internal
 box values 0 0 0 0
 
 foreach item $placed {
-    lassign $item row name cx cy
-    getcell $name child 0 0 parent [snap_um $cx]um [snap_um [expr {$cy + $row_bottom($row)}]]um
+    lassign $item row name orientation cx cy
+    getcell $name {*}$orientation child 0 0 parent [snap_um $cx]um [snap_um [expr {$cy + $row_bottom($row)}]]um
 }
 
 # stubs and vias
