@@ -34,11 +34,12 @@ XMPB   PB   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 * ------------------------------------------------------------------------------
 * Folded-cascode bias
 * ------------------------------------------------------------------------------
-* Sink line: 2 uA into a diode of three L = 20 devices in series
-XMPS   NS   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-XMSBA  NS   NS   ESA  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMSBB  ESA  NS   ESB  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMSBC  ESB  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* Sink line: 4 uA into a diode of three L = 20 devices in series, enough
+* to charge the sink gates within a few us of wake-up
+XMPS   NS   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+XMSBA  NS   NS   ESA  VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+XMSBB  ESA  NS   ESB  VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+XMSBC  ESB  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * Cascode line, about 0.4 V above the fold nodes
 XMPC   NC   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -47,8 +48,15 @@ XMCB   NC   NC   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* 4 uA tail, 2 uA a side for a low input noise
-XMPT   TAIL PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+* 4 uA tail, 2 uA a side for a low input noise. The tail is mirrored from the
+* sink line, so that it never runs ahead of the sinks at wake-up. A tail that
+* did charged the pair's n-well and gates to VDD, and the loop then sat for
+* about 10 us at 60% of its current.
+XMNT1  PT   NS   ET1  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT2  ET1  NS   ET2  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT3  ET2  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPTD  PT   PT   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPT   TAIL PT   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 
 * Weak inversion, n-well tied to the tail to save VSG at ss cold
 XM1    F1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
