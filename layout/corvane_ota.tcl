@@ -36,7 +36,7 @@ array set shape [list \
     sinker    [list nfet sky130_fd_pr__nfet_01v8 w 4  l 4   nf 6 {*}$ring] \
     rb        [list res  sky130_fd_pr__res_high_po_0p35 w 0.35 l 100 nx 15 guard 1 viagl 100] \
     rz        [list res  sky130_fd_pr__res_high_po_1p41 w 1.41 l 29  nx 4  guard 1 viagl 100] \
-    miller    [list cap  sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 4 ny 2]]
+    miller    [list cap  sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 4]]
 
 # Offsets of the generated geometry from the cell origin, in um
 set res_pitch     {rb 0.83 rz 1.89}
@@ -45,14 +45,13 @@ set diff_shift    {nfet 0.155 pfet 0.18}
 set gate_contact  {nfet 0.275 pfet 0.32}
 
 # The MIM array brings each column's plates out on fourth-metal stubs that end
-# 31.6 um above and below its centre: top plates first, bottom plates 16.44 um
-# to their right, one column every 33.06 um.
-set mim_stub_end    31.6
+# at its top and bottom edges, the top plates' stub 0.99 um left of the column
+# centre and the bottom plates' 15.41 um right of it.
 set mim_stub_width  0.52
-set mim_top_first   -50.58
-set mim_bottom_first -34.18
+set mim_top_stub    -0.99
+set mim_bottom_stub 15.41
 set mim_column      33.06
-set mim_columns     4
+set mim_columns     2
 
 # ------------------------------------------------------------------------------
 # Wiring grid
@@ -109,8 +108,8 @@ set rz_units [list $dummy {*}[series_units {CZ RZ1 OUT}] $dummy]
 
 set rows {}
 
-# resistors
-lappend rows [list 1.5 [list [list rb $rb_units] [list rz $rz_units]]]
+# resistors and the Miller capacitor, which no first-stage wire passes
+lappend rows [list 1.5 [list [list rb $rb_units] [list rz $rz_units] {miller}]]
 
 # bias lines
 lappend rows {1.5 {
@@ -263,6 +262,8 @@ foreach entry $rows {
         set cy [expr {-$y0}]
         if {[lindex $shape($name) 0] eq "res"} {
             lappend terminals {*}[res_terminals $name [lindex $item 1] $cx $cy]
+        } elseif {[lindex $shape($name) 0] eq "cap"} {
+            set miller_place [list $row_index $cx $cy]
         } else {
             lassign $item name drain gate source bulk
             lappend terminals {*}[mos_terminals $name $drain $gate $source $bulk $cx $cy]
@@ -428,30 +429,30 @@ dict for {channel nets} $track_of {
 # ------------------------------------------------------------------------------
 # Miller capacitor
 # ------------------------------------------------------------------------------
-# The MIM array sits right of the spines, clear of every first-stage wire. Its
-# top plates (S1) join on a fourth-metal bar above it and its bottom plates
-# (CZ) on one below, and each bar runs left to its own spine.
+# The top plates (S1) join on a fourth-metal bar above the array and the bottom
+# plates (CZ) on one below it, and each bar runs right to its own spine.
 
+lassign $miller_place row cap_x cap_y
+set cap_y [expr {$cap_y + $row_bottom($row)}]
 lassign $bounds(miller) x0 y0 x1 y1
-set cap_x [expr {[dict get $spine_x CZ] + 3.0 - $x0}]
-set cap_y [expr {$top_edge - 3.0 - $y1}]
-getcell $cell(miller) child 0 0 parent [snap_um $cap_x]um [snap_um $cap_y]um
+set stub_reach [expr {$y1}]
 
 set bar_gap   0.6
 set bar_width 1.5
-foreach {net first sign} [list S1 $mim_top_first 1 CZ $mim_bottom_first -1] {
-    set stub_end [expr {$cap_y + $sign * $mim_stub_end}]
+foreach {net offset sign} [list S1 $mim_top_stub 1 CZ $mim_bottom_stub -1] {
+    set stub_end [expr {$cap_y + $sign * $stub_reach}]
     set bar_near [expr {$stub_end + $sign * $bar_gap}]
     set bar_far  [expr {$bar_near + $sign * $bar_width}]
-    set bar_right 0.0
+    set bar_left 1e9
     for {set column 0} {$column < $mim_columns} {incr column} {
-        set sx [expr {$cap_x + $first + $column * $mim_column}]
+        set centre [expr {$cap_x + ($column - ($mim_columns - 1) / 2.0) * $mim_column}]
+        set sx [expr {$centre + $offset}]
         rect m4 $sx [expr {min($stub_end, $bar_near)}] [expr {$sx + $mim_stub_width}] \
             [expr {max($stub_end, $bar_near)}]
-        set bar_right [expr {$sx + $mim_stub_width}]
+        set bar_left [expr {min($bar_left, $sx)}]
     }
     set spine [dict get $spine_x $net]
-    rect m4 [expr {$spine - 0.3}] [expr {min($bar_near, $bar_far)}] $bar_right \
+    rect m4 $bar_left [expr {min($bar_near, $bar_far)}] [expr {$spine + 0.3}] \
         [expr {max($bar_near, $bar_far)}]
     set bar_y [expr {($bar_near + $bar_far) / 2.0}]
     rect via3 [expr {$spine - 0.16}] [expr {$bar_y - 0.16}] [expr {$spine + 0.16}] [expr {$bar_y + 0.16}]
