@@ -81,7 +81,7 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 |---|---|
 | design/ | the four leaves and the top level, hand-written SPICE |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| layout/ | the Magic script that draws the core from the kit's device generators, and the picture script |
+| layout/ | the Magic scripts that draw the core and the OTA from the kit's device generators, and the picture script |
 | benches/ | ngspice testbenches, their Tcl post scripts and the trim search |
 | tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, settling) |
 | tests/ | tests of the measurement code and of the co-simulation, with their inputs in tests/cases, and the planted faults in tests/faults |
