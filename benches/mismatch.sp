@@ -24,7 +24,11 @@ tran 50n 30u
 meas tran vref_v    find v(vref)    at=29.9u
 meas tran started_v find v(started) at=29.9u
 meas tran vg_v find v(xdut.vg) at=29.9u
+meas tran tapa_v find v(xdut.xbody.tapa) at=29.9u
+meas tran tapb_v find v(xdut.xbody.tapb) at=29.9u
 let vref_mv = vref_v*1000
+let tap_offset_mv = (tapa_v - tapb_v)*1000
 echo "vref_mv = $&vref_mv"
+echo "tap_offset_mv = $&tap_offset_mv"
 .endc
 .end
