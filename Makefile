@@ -8,12 +8,14 @@ IVERILOG ?= iverilog
 TCLSH    ?= tclsh
 PDK_ROOT ?= /opt/pdk
 CORNER   ?= tt_027C_1v80
+JOBS     ?= 2
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_VVP  := build/seq/corvane_seq_cosim.vvp
 SEQ_SRC  := rtl/corvane_seq.sv rtl/corvane_seq_cosim.sv
 
-.PHONY: all wakeup test measure signoff mismatch300 tools clean
+.PHONY: all wakeup test measure signoff mismatch300 startup_offsets crossings \
+        trimlines slowslew fastslew count tools clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro waking at typical
@@ -51,13 +53,51 @@ signoff: tools $(SEQ_VVP)
 # ------------------------------------------------------------------------------
 # Long runs, outside CI
 # ------------------------------------------------------------------------------
+# Each run leaves its logs and a summary under build/runs and its edited
+# copies of the project under build/cases. The OTA is named through the two
+# variables below alone, so that they follow a rework of its netlist.
+#   OTA_INPUT     OTA instance in design/corvane.spice and the net on its INP
+#   SECOND_STAGE  leaf, parameter and devices of the second-stage current source
+#   OFFSET_MV     forced OTA offset, empty to take SIGMAS times the mismatch sigma
+OTA_INPUT    ?= XOTA TAPB
+SECOND_STAGE ?= corvane_ota w XM6
+SIGMAS       ?= 3
+OFFSET_MV    ?=
+LONG_RUNS    := $(TCLSH) runs/long_runs.tcl
+
 # 300 mismatch samples, each waking from power-down, at every corner
 mismatch300: tools
+	@mkdir -p build/runs
 	@for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
-	    $(SIGNOFF) sim signoff/corvane.toml mismatch --corner $$corner --samples 300 \
-	        > build/mismatch300_$$corner.log 2>&1 || { cat build/mismatch300_$$corner.log; exit 1; }; \
-	    grep '^mismatch' build/mismatch300_$$corner.log; \
+	    $(SIGNOFF) sim signoff/corvane.toml mismatch --corner $$corner --samples 300 -j $(JOBS) \
+	        --out build/runs/mismatch300/$$corner > build/runs/mismatch300_$$corner.log 2>&1 || \
+	        { cat build/runs/mismatch300_$$corner.log; exit 1; }; \
+	    grep '^mismatch' build/runs/mismatch300_$$corner.log; \
 	done
+
+# start-up with the OTA offset forced to plus and minus SIGMAS sigma
+startup_offsets: tools $(SEQ_VVP)
+	$(LONG_RUNS) startup_offsets jobs=$(JOBS) signoff=$(SIGNOFF) ota_input="$(OTA_INPUT)" \
+	    sigmas=$(SIGMAS) offset_mv=$(OFFSET_MV)
+
+# wake-up, loop and power-down at the crossing corners of runs/long.toml
+crossings: tools $(SEQ_VVP)
+	$(LONG_RUNS) crossings jobs=$(JOBS) signoff=$(SIGNOFF)
+
+# line regulation at the extreme PTAT and output codes
+trimlines: tools
+	$(LONG_RUNS) trimlines jobs=$(JOBS) signoff=$(SIGNOFF)
+
+# wake-up at ss with the second-stage current scaled
+slowslew: tools $(SEQ_VVP)
+	$(LONG_RUNS) slew factor=0.75 jobs=$(JOBS) signoff=$(SIGNOFF) second_stage="$(SECOND_STAGE)"
+
+fastslew: tools $(SEQ_VVP)
+	$(LONG_RUNS) slew factor=1.25 jobs=$(JOBS) signoff=$(SIGNOFF) second_stage="$(SECOND_STAGE)"
+
+# VREF against its final value at READY for COUNT 0 to 8
+count: tools $(SEQ_VVP)
+	$(LONG_RUNS) count jobs=$(JOBS) signoff=$(SIGNOFF)
 
 # ------------------------------------------------------------------------------
 # Tools and kit

@@ -533,4 +533,29 @@ proc measure::ready_early {times vref ready vdd final tolerance vdd_min ready_hi
     return $total
 }
 
+# ------------------------------------------------------------------------------
+# READY delay
+# ------------------------------------------------------------------------------
+# The least code from which every higher code tried keeps VREF within
+# tolerance (a percentage) of its final value once READY is high.
+
+proc measure::least_settled {codes errors tolerance} {
+    set codes [check_codes $codes least_settled]
+    set errors [check_numbers $errors "least_settled: errors"]
+    set tolerance [check_number $tolerance "least_settled: tolerance"]
+    check_same_length least_settled $codes $errors
+    set least {}
+    foreach entry [lsort -integer -decreasing -index 0 [lmap code $codes error $errors {list $code $error}]] {
+        lassign $entry code error
+        if {abs($error) > $tolerance} {
+            break
+        }
+        set least $code
+    }
+    if {$least eq {}} {
+        error "least_settled: not settled even at code [lindex [lsort -integer $codes] end]"
+    }
+    return $least
+}
+
 package provide corvane::measure 1.0

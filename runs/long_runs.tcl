@@ -1,0 +1,429 @@
+# ------------------------------------------------------------------------------
+# long_runs.tcl -- Long verification runs of Corvane, outside CI
+# ------------------------------------------------------------------------------
+# tclsh runs/long_runs.tcl TARGET [NAME=VALUE ...], from the project's root
+
+set root [pwd]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl cases.tcl]
+
+set settings [dict create \
+    jobs         2 \
+    signoff      signoff \
+    ota_input    {XOTA TAPB} \
+    second_stage {corvane_ota w XM6} \
+    sigmas       3 \
+    offset_mv    "" \
+    factor       1]
+
+set targets {startup_offsets crossings trimlines slew count}
+set arguments [lassign $argv target]
+if {$target ni $targets} {
+    puts stderr "usage: long_runs.tcl [join $targets |] \[NAME=VALUE ...\]"
+    exit 2
+}
+foreach argument $arguments {
+    if {![regexp {^([a-z_]+)=(.*)$} $argument -> name value] || ![dict exists $settings $name]} {
+        puts stderr "long_runs.tcl: unknown setting \"$argument\""
+        exit 2
+    }
+    dict set settings $name $value
+}
+if {![file isfile [file join $root signoff corvane.toml]]} {
+    puts stderr "long_runs.tcl: run from the project's root"
+    exit 2
+}
+
+set runs      [file join $root build runs]
+set sequencer build/seq/corvane_seq_cosim.vvp
+set failures  {}
+
+proc setting {name} {
+    return [dict get $::settings $name]
+}
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+proc report {line} {
+    puts $line
+    puts $::summary $line
+    flush stdout
+}
+
+proc fail {line} {
+    lappend ::failures $line
+    report "FAIL $line"
+}
+
+proc open_summary {name} {
+    global runs summary
+    file mkdir $runs
+    set summary [open [file join $runs $name.summary] w]
+    report "$name on commit [commit], [clock format [clock seconds] -format {%Y-%m-%d %H:%M}]"
+}
+
+proc commit {} {
+    if {[catch {exec git -C $::root rev-parse --short HEAD} hash]} {
+        return unknown
+    }
+    if {![catch {exec git -C $::root status --porcelain -- design benches signoff tcl runs} changes] && $changes ne ""} {
+        append hash " with uncommitted changes"
+    }
+    return $hash
+}
+
+proc close_summary {name start} {
+    global failures summary
+    report [format "%s took %.1f min" $name [expr {([clock seconds] - $start) / 60.0}]]
+    if {[llength $failures]} {
+        report "$name: [llength $failures] failures"
+    } else {
+        report "$name: no failures"
+    }
+    close $summary
+    exit [expr {[llength $failures] ? 1 : 0}]
+}
+
+# ------------------------------------------------------------------------------
+# signoff sim
+# ------------------------------------------------------------------------------
+# signoff exits 1 when a row is missed, which a long run reports instead of
+# stopping. Anything else, or a log that does not end its run, stops the run.
+
+proc signoff_sim {folder log arguments} {
+    set command [list [setting signoff] sim {*}$arguments -j [setting jobs]]
+    file mkdir [file dirname $log]
+    set start [pwd]
+    cd $folder
+    set status [catch {exec {*}$command > $log 2>@1} message options]
+    cd $start
+    set text [cases::read_file $log]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
+            error "signoff sim failed ($message), see $log"
+        }
+    }
+    if {[regexp -line {^SIGNOFF (ERROR|FAIL).*$} $text line]} {
+        error "signoff sim: $line, see $log"
+    }
+    if {![regexp -line {^Not a sign-off\.} $text]} {
+        error "signoff sim did not finish, see $log"
+    }
+    return $text
+}
+
+# figures of every run, failed runs reported
+proc bench_runs {text bench expected} {
+    foreach line [cases::failed_runs $text $bench] {
+        fail $line
+    }
+    set runs [cases::figures $text $bench]
+    set count [expr {[llength $runs] / 2 + [llength [cases::failed_runs $text $bench]]}]
+    if {$count != $expected} {
+        error "$bench: $count runs in the log, $expected expected"
+    }
+    return $runs
+}
+
+proc missed_rows {text} {
+    set met 0
+    foreach line [cases::rows $text] {
+        if {[string match "*, met *" $line]} {
+            incr met
+        } else {
+            fail $line
+        }
+    }
+    return $met
+}
+
+proc range {low high} {
+    set values {}
+    for {set value $low} {$value <= $high} {incr value} {
+        lappend values $value
+    }
+    return [join $values ,]
+}
+
+# ------------------------------------------------------------------------------
+# Start-up with a forced OTA offset
+# ------------------------------------------------------------------------------
+
+proc offset_sigma {folder} {
+    global root
+    set corners {tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98}
+    set text [signoff_sim $root [file join $folder mismatch.log] [list \
+        signoff/corvane.toml mismatch --corner [join $corners ,] \
+        --out [file join $folder mismatch]]]
+    set worst 0.0
+    foreach {label values} [bench_runs $text mismatch [llength $corners]] {
+        set sigma [cases::sigma $values tap_offset_mv "mismatch $label"]
+        report [format "tap offset sigma %.3f mV at %s" $sigma $label]
+        set worst [expr {max($worst, $sigma)}]
+    }
+    return $worst
+}
+
+# The case windows are read from the bench's post script, so that the STARTED
+# check follows any change to the case schedule.
+proc startup_windows {} {
+    set text [cases::read_file [file join $::root benches startup.tcl]]
+    if {![regexp {\nset cases \{([^\}]*)\}} $text -> block]} {
+        error "startup.tcl holds no case table"
+    }
+    set windows {}
+    foreach {name start stop} [string trim $block] {
+        lappend windows $name [measure::check_number $stop "startup.tcl: end of $name"]
+    }
+    if {![llength $windows]} {
+        error "startup.tcl: empty case table"
+    }
+    return $windows
+}
+
+proc run_parameter {run name} {
+    set text [cases::read_file [file join $run run.sp]]
+    set values [regexp -all -inline -line "^\\.param $name=(\\S+)\$" $text]
+    if {![llength $values]} {
+        error "$run: no parameter $name in run.sp"
+    }
+    return [lindex $values end]
+}
+
+proc check_startup_run {corner run windows} {
+    set label [format "%s PTAT %g offset %+.3f mV" \
+        $corner [run_parameter $run ptat_code] \
+        [expr {1000 * [run_parameter $run ota_offset]}]]
+    set post [cases::read_file [file join $run post.log]]
+    set cases [regexp -all -inline -line {^(\w+): settled (\S+) us, READY early (\S+) us$} $post]
+    if {[llength $cases] / 4 != [llength $windows] / 2} {
+        fail "$label: [expr {[llength $cases] / 4}] of [expr {[llength $windows] / 2}] cases in post.log"
+        return
+    }
+    set table [measure::read_table [file join $run startup.txt]]
+    set times [dict get $table [lindex [dict keys $table] 0]]
+    foreach name {v(started) v(vdd)} {
+        if {![dict exists $table $name]} {
+            error "$run: no $name in startup.txt"
+        }
+    }
+
+    set worst 0.0
+    set worst_case ""
+    set low {}
+    set early {}
+    foreach {- name settle ready} $cases {
+        set settle [measure::check_number $settle "$label $name settling"]
+        set ready [measure::check_number $ready "$label $name READY early"]
+        if {$ready > 0} {
+            lappend early $name
+        }
+        if {$settle > $worst} {
+            set worst $settle
+            set worst_case $name
+        }
+        set stop [dict get $windows $name]
+        set started [measure::interp $times [dict get $table v(started)] $stop]
+        set vdd [measure::interp $times [dict get $table v(vdd)] $stop]
+        if {$started < 0.5 * $vdd} {
+            lappend low $name
+        }
+    }
+    report [format "%-40s settled by %6.2f us (%s)" $label $worst $worst_case]
+    if {[llength $early]} {
+        fail "$label: READY early in [join $early {, }]"
+    }
+    if {[llength $low]} {
+        fail "$label: STARTED low at the end of [join $low {, }]"
+    }
+}
+
+proc target_startup_offsets {} {
+    global root runs sequencer
+    set start [clock seconds]
+    open_summary startup_offsets
+    set folder [file join $runs startup_offsets]
+    file delete -force $folder
+
+    if {[setting offset_mv] eq ""} {
+        set sigma [offset_sigma $folder]
+        set offset [expr {[setting sigmas] * $sigma}]
+        report [format "offset used %.3f mV, %g times the worst sigma" $offset [setting sigmas]]
+    } else {
+        set offset [measure::check_number [setting offset_mv] offset_mv]
+        report [format "offset used %.3f mV, as given" $offset]
+    }
+    set volts [format %.6g [expr {$offset / 1000.0}]]
+
+    # copy with the offset source
+    lassign [setting ota_input] instance net
+    set case [cases::copy_tree $root [file join $root build cases startup_offsets] [list $sequencer]]
+    set netlist [file join $case design corvane.spice]
+    cases::write_file $netlist [cases::insert_offset [cases::read_file $netlist] $instance $net ota_offset]
+
+    set windows [startup_windows]
+    foreach {corner temp} {ss_n40C_1v62 -40 ff_125C_1v98 125} {
+        set out [file join $folder $corner]
+        set text [signoff_sim $case $out.log [list signoff/corvane.toml startup \
+            --corner $corner --at temp=$temp --at ptat_code=0,15 \
+            --at ota_offset=-$volts,$volts --out $out]]
+        bench_runs $text startup 4
+        set folders [lsort [glob -nocomplain -type d -directory [file join $out spec startup] *]]
+        if {[llength $folders] != 4} {
+            error "startup at $corner: [llength $folders] run folders, 4 expected"
+        }
+        foreach run $folders {
+            check_startup_run $corner $run $windows
+        }
+        missed_rows $text
+    }
+    close_summary startup_offsets $start
+}
+
+# ------------------------------------------------------------------------------
+# Crossing corners
+# ------------------------------------------------------------------------------
+
+set crossing_corners {
+    ff_125C_1v62 ss_n40C_1v62_rlow ss_125C_1v62_rlow
+    ff_n40C_1v98_rhigh ff_125C_1v98_rhigh ss_n40C_1v98
+}
+
+proc target_crossings {} {
+    global root runs crossing_corners
+    set start [clock seconds]
+    open_summary crossings
+    set folder [file join $runs crossings]
+    file delete -force $folder
+
+    set text [signoff_sim $root [file join $folder crossings.log] [list \
+        runs/long.toml wakeup loop powerdown --corner [join $crossing_corners ,] \
+        --out [file join $folder signoff]]]
+    set expected [expr {3 * [llength $crossing_corners]}]
+    foreach {bench figures} {wakeup {wake_us started_us vref_v} loop {pm_deg crossover_khz} powerdown {ipd_ua}} {
+        foreach {label values} [bench_runs $text $bench $expected] {
+            set line [format "%-10s %-42s" $bench $label]
+            foreach name $figures {
+                append line [format "  %s %.4g" $name [cases::figure $values $name "$bench $label"]]
+            }
+            report $line
+        }
+    }
+    set met [missed_rows $text]
+    report "$met row results met"
+    close_summary crossings $start
+}
+
+# ------------------------------------------------------------------------------
+# Line regulation at the extreme codes
+# ------------------------------------------------------------------------------
+
+proc target_trimlines {} {
+    global root runs
+    set start [clock seconds]
+    open_summary trimlines
+    set folder [file join $runs trimlines]
+    file delete -force $folder
+
+    set text [signoff_sim $root [file join $folder trimlines.log] [list \
+        runs/long.toml trimline --corner ss_n40C_1v62,ff_125C_1v98 \
+        --at ptat_code=0,15 --at trim_code=0,7 --out [file join $folder signoff]]]
+    foreach {label values} [bench_runs $text trimline 8] {
+        set what "trimline $label"
+        set line [cases::figure $values line_mv $what]
+        set started [cases::figure $values started_v $what]
+        report [format "%-48s line %.3f mV  VREF %.4f to %.4f V  drift %.1f uV" $label $line \
+            [cases::figure $values vref_1v62_v $what] [cases::figure $values vref_1v98_v $what] \
+            [cases::figure $values drift_uv $what]]
+        if {$started < 0.9 * 1.98} {
+            fail "$label: STARTED at $started V, not started"
+        }
+    }
+    close_summary trimlines $start
+}
+
+# ------------------------------------------------------------------------------
+# Wake-up with the second-stage current scaled
+# ------------------------------------------------------------------------------
+
+proc target_slew {} {
+    global root runs sequencer
+    set factor [measure::check_number [setting factor] factor]
+    set name [expr {$factor < 1 ? "slowslew" : "fastslew"}]
+    set start [clock seconds]
+    open_summary $name
+    set folder [file join $runs $name]
+    file delete -force $folder
+
+    set devices [lassign [setting second_stage] cell parameter]
+    set case [cases::copy_tree $root [file join $root build cases $name] [list $sequencer]]
+    set netlist [file join $case design $cell.spice]
+    cases::write_file $netlist [cases::scale_devices [cases::read_file $netlist] $parameter $factor $devices]
+    set lines [split [cases::read_file $netlist] \n]
+    foreach device $devices {
+        lassign [cases::find_statement $lines $device] first last
+        report "$cell: [string trim [cases::join_words [cases::statement_words $lines $first $last]]]"
+    }
+
+    set text [signoff_sim $case [file join $folder $name.log] [list \
+        signoff/corvane.toml wakeup --corner ss_n40C_1v62 --out [file join $folder signoff]]]
+    foreach {label values} [bench_runs $text wakeup 3] {
+        set what "wakeup $label"
+        report [format "%-36s wake %.2f us  STARTED %.2f us  VREF %.4f V  peak %.3f V" $label \
+            [cases::figure $values wake_us $what] [cases::figure $values started_us $what] \
+            [cases::figure $values vref_v $what] [cases::figure $values vref_peak_v $what]]
+    }
+    missed_rows $text
+    close_summary $name $start
+}
+
+# ------------------------------------------------------------------------------
+# Least safe COUNT
+# ------------------------------------------------------------------------------
+
+proc target_count {} {
+    global root runs
+    set start [clock seconds]
+    open_summary count
+    set folder [file join $runs count]
+    file delete -force $folder
+
+    set corners {ss_n40C_1v62 ff_125C_1v98}
+    set ptats {0 8 15}
+    set counts [range 0 8]
+    set text [signoff_sim $root [file join $folder count.log] [list \
+        runs/long.toml count --corner [join $corners ,] --at ptat_code=[join $ptats ,] \
+        --at count_code=$counts --out [file join $folder signoff]]]
+    set runs_found [bench_runs $text count [expr {[llength $corners] * [llength $ptats] * 9}]]
+
+    set errors [dict create]
+    foreach {label values} $runs_found {
+        set parts [cases::label_parts $label]
+        set key [list [dict get $parts corner] [expr {int([dict get $parts ptat_code])}]]
+        dict lappend errors $key [expr {int([dict get $parts count_code])}] \
+            [cases::figure $values after_ready_pct "count $label"]
+    }
+    foreach corner $corners {
+        set worst 0
+        foreach ptat $ptats {
+            set pairs [lsort -integer -index 0 -stride 2 [dict get $errors [list $corner $ptat]]]
+            set line [format "%-14s PTAT %2d" $corner $ptat]
+            foreach {code error} [lrange $pairs 0 3] {
+                append line [format "  COUNT %d %s (%.2f %%)" $code [expr {$error <= 0.5 ? "settled" : "not settled"}] $error]
+            }
+            if {[catch {measure::least_settled [dict keys $pairs] [dict values $pairs] 0.5} least]} {
+                fail "$corner PTAT $ptat: $least"
+                continue
+            }
+            report "$line  least COUNT $least"
+            set worst [expr {max($worst, $least)}]
+        }
+        report "$corner: least safe COUNT $worst"
+    }
+    close_summary count $start
+}
+
+target_$target

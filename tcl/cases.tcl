@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------------------
+# cases.tcl -- Tree copies, netlist edits and signoff output for long runs
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval cases {
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# ------------------------------------------------------------------------------
+# Tree copies
+# ------------------------------------------------------------------------------
+# A case is a copy of the project under build/cases, so that an edited netlist
+# never reaches the product. The target is emptied first, which is why it must
+# lie under build/cases of the root.
+
+proc cases::copy_tree {root target {extras {}}} {
+    set root [file normalize $root]
+    set target [file normalize $target]
+    set cases_folder [file join $root build cases]
+    if {[string first $cases_folder/ $target] != 0} {
+        error "copy_tree: target \"$target\" is not under $cases_folder"
+    }
+    if {![file isfile [file join $root Makefile]]} {
+        error "copy_tree: \"$root\" holds no Makefile, not a project root"
+    }
+
+    file delete -force $target
+    file mkdir $target
+    foreach entry [glob -nocomplain -tails -directory $root * .ci] {
+        if {$entry in {build .git}} {
+            continue
+        }
+        file copy [file join $root $entry] [file join $target $entry]
+    }
+
+    # built files the benches need, such as the sequencer
+    foreach extra $extras {
+        set source [file join $root $extra]
+        if {![file isfile $source]} {
+            error "copy_tree: \"$source\" is missing, build it first"
+        }
+        file mkdir [file dirname [file join $target $extra]]
+        file copy $source [file join $target $extra]
+    }
+    return $target
+}
+
+proc cases::read_file {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no readable file \"$path\""
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc cases::write_file {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+# ------------------------------------------------------------------------------
+# SPICE statements
+# ------------------------------------------------------------------------------
+# A statement is its first line and the + lines after it. Names are matched
+# without regard to case, as ngspice does, and must occur exactly once in the
+# text, so that an edit never lands on a namesake in another subcircuit.
+
+proc cases::find_statement {lines name} {
+    set found {}
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set words [regexp -inline -all {\S+} [lindex $lines $index]]
+        if {[llength $words] && [string equal -nocase [lindex $words 0] $name]} {
+            lappend found $index
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no statement $name in the netlist"
+    }
+    if {[llength $found] > 1} {
+        error "statement $name occurs [llength $found] times in the netlist"
+    }
+
+    set first [lindex $found 0]
+    set last $first
+    while {$last + 1 < [llength $lines] && [string match +* [string trimleft [lindex $lines $last+1]]]} {
+        incr last
+    }
+    return [list $first $last]
+}
+
+# words of a statement, + marks dropped
+proc cases::statement_words {lines first last} {
+    set words {}
+    foreach line [lrange $lines $first $last] {
+        foreach word [regexp -inline -all {\S+} $line] {
+            if {$word ne "+"} {
+                lappend words [string trimleft $word +]
+            }
+        }
+    }
+    return $words
+}
+
+proc cases::join_words {words} {
+    return [join $words " "]
+}
+
+# ------------------------------------------------------------------------------
+# Offset source in series with one instance pin
+# ------------------------------------------------------------------------------
+# The net is cut at the instance alone: the instance gets NET_OFS, and
+# VOFS NET_OFS NET {PARAMETER} puts the pin PARAMETER volts above the net.
+
+proc cases::insert_offset {text instance net parameter} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $parameter]} {
+        error "insert_offset: \"$parameter\" is not a parameter name"
+    }
+    set lines [split $text \n]
+    lassign [find_statement $lines $instance] first last
+    set words [statement_words $lines $first $last]
+
+    # nodes run up to the subcircuit name, which is followed by parameters only
+    set end [llength $words]
+    while {$end > 1 && [string first = [lindex $words $end-1]] >= 0} {
+        incr end -1
+    }
+    set positions {}
+    for {set index 1} {$index < $end - 1} {incr index} {
+        if {[string equal -nocase [lindex $words $index] $net]} {
+            lappend positions $index
+        }
+    }
+    if {[llength $positions] != 1} {
+        error "insert_offset: $instance has [llength $positions] pins on $net, needs exactly one"
+    }
+
+    set node ${net}_OFS
+    if {[regexp -nocase "(^|\\s)[string map {. \\.} $node](\\s|$)" $text]} {
+        error "insert_offset: node $node is already in the netlist"
+    }
+    lset words [lindex $positions 0] $node
+    set statement [list [join_words $words] "VOFS $node $net \{$parameter\}"]
+    set lines [lreplace $lines $first $last {*}$statement]
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Device scaling
+# ------------------------------------------------------------------------------
+# Scaling w keeps the finger count, so the drain and source areas scale with
+# it and each perimeter grows by twice the change in width. Any other
+# parameter is scaled alone.
+
+proc cases::format_value {value} {
+    return [format %.6g $value]
+}
+
+proc cases::device_parameter {words device name} {
+    foreach word $words {
+        if {[regexp -nocase "^${name}=(.*)\$" $word -> value]} {
+            if {![string is double -strict $value]} {
+                error "scale_devices: $device has $name=$value, not a plain number"
+            }
+            return $value
+        }
+    }
+    error "scale_devices: $device has no parameter $name"
+}
+
+proc cases::set_parameter {words name value} {
+    set result {}
+    foreach word $words {
+        if {[regexp -nocase "^${name}=" $word]} {
+            set word $name=[format_value $value]
+        }
+        lappend result $word
+    }
+    return $result
+}
+
+proc cases::scale_devices {text parameter factor devices} {
+    if {![string is double -strict $factor] || $factor <= 0} {
+        error "scale_devices: factor \"$factor\" is not a positive number"
+    }
+    if {![llength $devices]} {
+        error "scale_devices: no devices named"
+    }
+    set lines [split $text \n]
+    foreach device $devices {
+        lassign [find_statement $lines $device] first last
+        set words [statement_words $lines $first $last]
+        set old [device_parameter $words $device $parameter]
+        set new [expr {$old * $factor}]
+        if {[string equal -nocase $parameter w]} {
+            set values [dict create]
+            foreach name {ad as pd ps} {
+                dict set values $name [device_parameter $words $device $name]
+            }
+            foreach name {ad as} {
+                set words [set_parameter $words $name [expr {[dict get $values $name] * $factor}]]
+            }
+            foreach name {pd ps} {
+                set words [set_parameter $words $name [expr {[dict get $values $name] + 2 * ($new - $old)}]]
+            }
+        }
+        set words [set_parameter $words $parameter $new]
+        set lines [lreplace $lines $first $last [join_words $words]]
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# signoff sim output
+# ------------------------------------------------------------------------------
+# A run prints "BENCH CASE: name=value, ..." with CASE the corner and any --at
+# values. With samples, each value reads "low..high(sigma S)".
+
+proc cases::bench_lines {text bench} {
+    return [regexp -all -inline -line "^[string map {. \\.} $bench] (\[^:\]+): (.*)\$" $text]
+}
+
+proc cases::figures {text bench} {
+    set result {}
+    foreach {line label list} [bench_lines $text $bench] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=} $list]} {
+            continue
+        }
+        set values [dict create]
+        foreach item [split $list ,] {
+            set item [string trim $item]
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S.*)$} $item -> name value]} {
+                error "figures: garbled item \"$item\" in \"$line\""
+            }
+            dict set values $name $value
+        }
+        lappend result $label $values
+    }
+    if {![llength $result]} {
+        error "figures: no figures of bench $bench"
+    }
+    return $result
+}
+
+# runs that printed a message in place of figures
+proc cases::failed_runs {text bench} {
+    set result {}
+    foreach {line label list} [bench_lines $text $bench] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=} $list]} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# "CORNER name=value ..." as a dictionary with the corner under "corner"
+proc cases::label_parts {label} {
+    set words [regexp -inline -all {\S+} $label]
+    if {![llength $words] || [string first = [lindex $words 0]] >= 0} {
+        error "label_parts: no corner in \"$label\""
+    }
+    set parts [dict create corner [lindex $words 0]]
+    foreach word [lrange $words 1 end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $word -> name value]} {
+            error "label_parts: garbled \"$word\" in \"$label\""
+        }
+        dict set parts $name $value
+    }
+    return $parts
+}
+
+proc cases::figure {values name what} {
+    variable number
+    if {![dict exists $values $name]} {
+        error "$what: no figure $name"
+    }
+    set value [dict get $values $name]
+    if {![regexp "^$number\$" $value]} {
+        error "$what: $name is not a number: \"$value\""
+    }
+    return [scan $value %g]
+}
+
+proc cases::sigma {values name what} {
+    variable number
+    if {![dict exists $values $name]} {
+        error "$what: no figure $name"
+    }
+    set value [dict get $values $name]
+    if {![regexp "^${number}\\.\\.${number}\\(sigma ($number)\\)\$" $value -> sigma]} {
+        error "$what: $name has no sample spread: \"$value\""
+    }
+    return [scan $sigma %g]
+}
+
+# rows as signoff printed them
+proc cases::rows {text} {
+    return [regexp -all -inline -line {^row .*$} $text]
+}
