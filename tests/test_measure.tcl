@@ -579,4 +579,36 @@ test ready_early-1.5 {unequal lengths fail} -body {
     measure::ready_early {0 1 2} {0.5 0.5} {0 0 0} {1.8 1.8 1.8} 0.5 0.005 1.62 0.9
 } -returnCodes error -match glob -result {*differ in length*}
 
+# ------------------------------------------------------------------------------
+# least_settled
+# ------------------------------------------------------------------------------
+
+test least_settled-1.1 {least code settled from there on, codes shuffled} -body {
+    measure::least_settled {2 0 3 1} {0.3 7.0 0.01 0.6} 0.5
+} -result 2
+
+test least_settled-1.2 {a settled code below an unsettled one does not count} -body {
+    measure::least_settled {0 1 2 3} {0.2 0.8 0.1 0.1} 0.5
+} -result 2
+
+test least_settled-1.3 {a negative error counts by size} -body {
+    measure::least_settled {0 1} {-0.7 -0.4} 0.5
+} -result 1
+
+test least_settled-2.1 {highest code unsettled} -body {
+    measure::least_settled {0 1 8} {3 2 0.9} 0.5
+} -returnCodes error -match glob -result {*not settled even at code 8*}
+
+test least_settled-2.2 {garbled error} -body {
+    measure::least_settled {0 1} {0.2 nan} 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test least_settled-2.3 {ragged lists} -body {
+    measure::least_settled {0 1 2} {0.2 0.1} 0.5
+} -returnCodes error -match glob -result {*differ in length*}
+
+test least_settled-2.4 {no codes} -body {
+    measure::least_settled {} {} 0.5
+} -returnCodes error -match glob -result {*no codes*}
+
 tcltest::cleanupTests
