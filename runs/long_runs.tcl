@@ -307,7 +307,8 @@ proc target_crossings {} {
         foreach {label values} [bench_runs $text $bench $expected] {
             set line [format "%-10s %-42s" $bench $label]
             foreach name $figures {
-                append line [format "  %s %.4g" $name [cases::figure $values $name "$bench $label"]]
+                set shown [lmap value [cases::range $values $name "$bench $label"] {format %.4g $value}]
+                append line "  $name [join $shown ..]"
             }
             report $line
         }

@@ -290,6 +290,22 @@ proc cases::figure {values name what} {
     return [scan $value %g]
 }
 
+# one value, or the least and greatest of several that a run printed
+proc cases::range {values name what} {
+    variable number
+    if {![dict exists $values $name]} {
+        error "$what: no figure $name"
+    }
+    set value [dict get $values $name]
+    if {[regexp "^$number\$" $value]} {
+        return [list [scan $value %g]]
+    }
+    if {![regexp "^($number)\\.\\.($number)\$" $value -> low high]} {
+        error "$what: $name is neither a number nor a range: \"$value\""
+    }
+    return [list [scan $low %g] [scan $high %g]]
+}
+
 proc cases::sigma {values name what} {
     variable number
     if {![dict exists $values $name]} {

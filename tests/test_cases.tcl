@@ -173,6 +173,18 @@ test figures-2.7 {missing file} -body {
     cases::read_file [file join $cases no_such_output.txt]
 } -returnCodes error -match glob -result {*no readable file*}
 
+test range-1.1 {single value and range} -body {
+    list [cases::range {a 1.5} a test] [cases::range {a 0.0036497..0.011735} a test]
+} -result {1.5 {0.0036497 0.011735}}
+
+test range-2.1 {range with a sigma} -body {
+    cases::range [list a {0.49..0.51(sigma 0.003)}] a test
+} -returnCodes error -match glob -result {*neither a number nor a range*}
+
+test range-2.2 {garbled range} -body {
+    cases::range {a 0.49...0.51} a test
+} -returnCodes error -match glob -result {*neither a number nor a range*}
+
 test label_parts-1.1 {corner and values} -body {
     cases::label_parts {ff_125C_1v98 count_code=3.0 ptat_code=15.0}
 } -result {corner ff_125C_1v98 count_code 3.0 ptat_code 15.0}
