@@ -128,9 +128,29 @@ proc bench_runs {text bench expected} {
     return $runs
 }
 
-proc missed_rows {text} {
+# A row that the limits hold at named corners alone is judged by signoff sim
+# at whatever corner is given, so it is set aside when none of its corners ran.
+proc missed_rows {text corners} {
+    set limits [cases::read_file [file join $::root signoff corvane.limits.toml]]
+    set named [cases::row_corners $limits]
     set met 0
     foreach line [cases::rows $text] {
+        if {![regexp {^row (\S+),} $line -> row]} {
+            error "garbled row line \"$line\""
+        }
+        if {[dict exists $named $row]} {
+            set own [dict get $named $row]
+            set judged 0
+            foreach corner $corners {
+                if {$corner in $own} {
+                    set judged 1
+                }
+            }
+            if {!$judged} {
+                report "row $row is held at [join $own {, }] alone, not judged here"
+                continue
+            }
+        }
         if {[string match "*, met *" $line]} {
             incr met
         } else {
@@ -278,7 +298,7 @@ proc target_startup_offsets {} {
         foreach run $folders {
             check_startup_run $corner $run $windows
         }
-        missed_rows $text
+        missed_rows $text [list $corner]
     }
     close_summary startup_offsets $start
 }
@@ -313,7 +333,7 @@ proc target_crossings {} {
             report $line
         }
     }
-    set met [missed_rows $text]
+    set met [missed_rows $text $crossing_corners]
     report "$met row results met"
     close_summary crossings $start
 }
@@ -377,7 +397,7 @@ proc target_slew {} {
             [cases::figure $values wake_us $what] [cases::figure $values started_us $what] \
             [cases::figure $values vref_v $what] [cases::figure $values vref_peak_v $what]]
     }
-    missed_rows $text
+    missed_rows $text ss_n40C_1v62
     close_summary $name $start
 }
 

@@ -318,6 +318,26 @@ proc cases::sigma {values name what} {
     return [scan $sigma %g]
 }
 
+# Rows that name their corners, from a limits file. Only the plain one-line
+# forms of name and corners are read, which is all the limits file uses.
+proc cases::row_corners {text} {
+    set result [dict create]
+    foreach block [lrange [split [regsub -all -line {^\[\[spec\]\]\s*$} $text \x01] \x01] 1 end] {
+        set block [lindex [split [regsub -all -line {^\[.*$} $block \x02] \x02] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"\s*$} $block -> name]} {
+            error "row_corners: a row without a name"
+        }
+        if {[regexp -line {^corners\s*=\s*\[(.*)\]\s*$} $block -> list]} {
+            set corners [regexp -all -inline {"[^"]+"} $list]
+            if {![llength $corners]} {
+                error "row_corners: row $name names no corners"
+            }
+            dict set result $name [lmap corner $corners {string trim $corner \"}]
+        }
+    }
+    return $result
+}
+
 # rows as signoff printed them
 proc cases::rows {text} {
     return [regexp -all -inline -line {^row .*$} $text]

@@ -185,6 +185,22 @@ test range-2.2 {garbled range} -body {
     cases::range {a 0.49...0.51} a test
 } -returnCodes error -match glob -result {*neither a number nor a range*}
 
+test row_corners-1.1 {rows that name corners} -body {
+    cases::row_corners [case limits_rows.toml]
+} -result {vref_typical tt_027C_1v80 sequencer_bench {tt_027C_1v80 ss_n40C_1v62}}
+
+test row_corners-1.2 {no rows} -body {
+    cases::row_corners ""
+} -result {}
+
+test row_corners-2.1 {row without a name} -body {
+    cases::row_corners "\[\[spec\]\]\nfigure = \"a.b\"\ncorners = \[\"tt\"\]"
+} -returnCodes error -match glob -result {*without a name*}
+
+test row_corners-2.2 {empty corner list} -body {
+    cases::row_corners "\[\[spec\]\]\nname = \"a\"\ncorners = \[\]"
+} -returnCodes error -match glob -result {*names no corners*}
+
 test label_parts-1.1 {corner and values} -body {
     cases::label_parts {ff_125C_1v98 count_code=3.0 ptat_code=15.0}
 } -result {corner ff_125C_1v98 count_code 3.0 ptat_code 15.0}
