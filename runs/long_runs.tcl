@@ -298,7 +298,7 @@ proc target_startup_offsets {} {
         foreach run $folders {
             check_startup_run $corner $run $windows
         }
-        missed_rows $text [list $corner]
+        report "[missed_rows $text [list $corner]] row results met at $corner"
     }
     close_summary startup_offsets $start
 }
@@ -397,7 +397,7 @@ proc target_slew {} {
             [cases::figure $values wake_us $what] [cases::figure $values started_us $what] \
             [cases::figure $values vref_v $what] [cases::figure $values vref_peak_v $what]]
     }
-    missed_rows $text ss_n40C_1v62
+    report "[missed_rows $text ss_n40C_1v62] row results met"
     close_summary $name $start
 }
 
