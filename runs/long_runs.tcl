@@ -217,6 +217,11 @@ proc check_startup_run {corner run windows} {
     set label [format "%s PTAT %g offset %+.3f mV" \
         $corner [run_parameter $run ptat_code] \
         [expr {1000 * [run_parameter $run ota_offset]}]]
+    # a run that ngspice stopped has no post.log and is already failed
+    if {![file isfile [file join $run post.log]]} {
+        report "$label: no result"
+        return
+    }
     set post [cases::read_file [file join $run post.log]]
     set cases [regexp -all -inline -line {^(\w+): settled (\S+) us, READY early (\S+) us$} $post]
     if {[llength $cases] / 4 != [llength $windows] / 2} {
@@ -252,7 +257,12 @@ proc check_startup_run {corner run windows} {
             lappend low $name
         }
     }
-    report [format "%-40s settled by %6.2f us (%s)" $label $worst $worst_case]
+    set peaks [regexp -all -inline -line {^vref_peak_v = (\S+)$} $post]
+    if {![llength $peaks]} {
+        error "$run: no vref_peak_v in post.log"
+    }
+    set peak [measure::worst [lmap {- value} $peaks {set value}]]
+    report [format "%-40s settled by %6.2f us (%s), VREF peak %.3f V" $label $worst $worst_case $peak]
     if {[llength $early]} {
         fail "$label: READY early in [join $early {, }]"
     }
