@@ -11,7 +11,7 @@ VDD  vdd 0 {vdd}
 VPDH pdh 0 0
 VINP inp 0 dc 0.25 ac 1
 
-XDUT vdd 0 inp inn out s1 pdh pb nb corvane_ota
+XDUT vdd 0 inp inn out s1 pdh pb nb ns corvane_ota
 
 * mirror gate line of the core
 CL   out vdd 13p

@@ -15,8 +15,8 @@ XBODY  VDD VSS PD PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0 VREF STARTED VG VG
 + STARTED VG VGO
 XCORE  VDD VSS VG TAPA TAPB VREF PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0
 +      corvane_core
-XOTA   VDD VSS TAPB TAPA VGO S1 PDH PB NB corvane_ota
-XSTART VDD VSS VG TAPA S1 PB NB PDH PDB STARTED corvane_startup
+XOTA   VDD VSS TAPB TAPA VGO S1 PDH PB NB NS corvane_ota
+XSTART VDD VSS VG TAPA S1 PB NB NS PDH PDB STARTED corvane_startup
 XPD    VDD VSS PD PDH PDB VG S1 VREF corvane_pd
 
 * ------------------------------------------------------------------------------
@@ -29,6 +29,7 @@ CW_TAPB  TAPB  VSS 50f
 CW_S1    S1    VSS 20f
 CW_PB    PB    VSS 50f
 CW_NB    NB    VSS 30f
+CW_NS    NS    VSS 30f
 CW_PDH   PDH   VSS 40f
 CW_PDB   PDB   VSS 30f
 CW_VREF  VREF  VSS 100f

@@ -4,7 +4,7 @@
 * INN takes TAPA and INP takes TAPB, so OUT (VG) rises when TAPB rises.
 * Junctions: AD = AS = 0.29 W and PD = PS = 2 (W + 0.29 nf) on every MOS.
 
-.subckt corvane_ota VDD VSS INP INN OUT S1 PDH PB NB
+.subckt corvane_ota VDD VSS INP INN OUT S1 PDH PB NB NS
 
 * ------------------------------------------------------------------------------
 * Bias branch
@@ -27,19 +27,20 @@ XRB12  RB11 RB12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB13  RB12 NB   VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMNB   NB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pMOS bias line
-XMNP   PB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB   PB   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* pMOS bias line, 2 uA so that the bias lines wake within a few us
+XMNP   PB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPB   PB   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * ------------------------------------------------------------------------------
 * Folded-cascode bias
 * ------------------------------------------------------------------------------
-* Sink line: 4 uA into a diode of three L = 20 devices in series, enough
-* to charge the sink gates within a few us of wake-up
-XMPS   NS   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
-XMSBA  NS   NS   ESA  VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-XMSBB  ESA  NS   ESB  VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-XMSBC  ESB  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=20 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+* Sink line: 2 uA into a diode of three L = 20 devices in series. The
+* start-up adds about 8 uA until release, because the line carries the gates
+* of the long sinks.
+XMPS   NS   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+XMSBA  NS   NS   ESA  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMSBB  ESA  NS   ESB  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMSBC  ESB  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * Cascode line, about 0.4 V above the fold nodes
 XMPC   NC   PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -48,33 +49,30 @@ XMCB   NC   NC   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* 4 uA tail, 2 uA a side for a low input noise. The tail is mirrored from the
-* sink line, so that it never runs ahead of the sinks at wake-up. A tail that
-* did charged the pair's n-well and gates to VDD, and the loop then sat for
-* about 10 us at 60% of its current.
-XMNT1  PT   NS   ET1  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNT2  ET1  NS   ET2  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNT3  ET2  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPTD  PT   PT   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPT   TAIL PT   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+* 4 uA tail, 2 uA a side for a low input noise
+XMPT   TAIL PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 
 * Weak inversion, n-well tied to the tail to save VSG at ss cold
 XM1    F1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
 XM2    F2   INP  TAIL TAIL sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
 
-* 2.5 uA sinks, three of L = 20 in series, for low flicker noise and offset
-XMS1A  F1   NS   E1A  VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XMS1B  E1A  NS   E1B  VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XMS1C  E1B  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XMS2A  F2   NS   E2A  VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XMS2B  E2A  NS   E2B  VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XMS2C  E2B  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=10 l=20 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* 3.5 uA sinks, three of L = 20 in series, for low flicker noise and offset.
+* Each sink carries nearly the whole tail, so that the fold never runs dry on
+* one side when the input is driven hard. With sinks below the tail current,
+* S1 slewed at 1 uA and the loop took 13 us to recover from a brown-out.
+XMS1A  F1   NS   E1A  VSS sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMS1B  E1A  NS   E1B  VSS sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMS1C  E1B  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMS2A  F2   NS   E2A  VSS sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMS2B  E2A  NS   E2B  VSS sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
+XMS2C  E2B  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=4.06 as=4.06 pd=29.2 ps=29.2
 
 * cascodes, wide for a low VGS
 XMC1   D5   NC   F1   VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 XMC2   S1   NC   F2   VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 
-* pMOS load to VDD, so S1 sits one VSG below VDD like the output device
+* pMOS load of 1.5 uA to VDD, so S1 sits one VSG below VDD like the
+* output device
 XM7    D5   D5   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM8    S1   D5   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

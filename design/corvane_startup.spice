@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Junctions: AD = AS = 0.29 W and PD = PS = 2 (W + 0.29 nf) on every MOS.
 
-.subckt corvane_startup VDD VSS VG TAPA S1 PB NB PDH PDB STARTED
+.subckt corvane_startup VDD VSS VG TAPA S1 PB NB NS PDH PDB STARTED
 
 * ------------------------------------------------------------------------------
 * Sensing branch
@@ -76,5 +76,12 @@ XMB2   B2    STARTED B1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 XMB3   S1    PDH     B2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK1   K1    NB      VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 XMK2   VG    INJ     K1  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* About 8 uA into the OTA sink line until release. The line carries the gates
+* of the long sinks, and without this the OTA first stage woke after the
+* release and VREF sagged for several us.
+XMN1   N1    PB      VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
+XMN2   N2    STARTED N1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3   NS    PDH     N2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends corvane_startup

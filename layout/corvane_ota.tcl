@@ -22,15 +22,16 @@ array set shape [list \
     pair_edge [list pfet sky130_fd_pr__pfet_01v8 w 10 l 4   nf 1 {*}$ring] \
     cut       [list pfet sky130_fd_pr__pfet_01v8 w 1  l 0.5 nf 1 {*}$ring] \
     p8l4      [list pfet sky130_fd_pr__pfet_01v8 w 8  l 4   nf 1 {*}$ring] \
+    p16l4     [list pfet sky130_fd_pr__pfet_01v8 w 8  l 4   nf 2 {*}$ring] \
     p32l4     [list pfet sky130_fd_pr__pfet_01v8 w 8  l 4   nf 4 {*}$ring] \
     load      [list pfet sky130_fd_pr__pfet_01v8 w 8  l 8   nf 1 {*}$ring] \
     driver    [list pfet sky130_fd_pr__pfet_01v8 w 12 l 4   nf 4 {*}$ring] \
-    sink      [list nfet sky130_fd_pr__nfet_01v8 w 5  l 20  nf 2 {*}$ring] \
-    sink_edge [list nfet sky130_fd_pr__nfet_01v8 w 5  l 20  nf 1 {*}$ring] \
-    n16l20    [list nfet sky130_fd_pr__nfet_01v8 w 8  l 20  nf 2 {*}$ring] \
-    n4l20     [list nfet sky130_fd_pr__nfet_01v8 w 4  l 20  nf 1 {*}$ring] \
+    sink      [list nfet sky130_fd_pr__nfet_01v8 w 7  l 20  nf 2 {*}$ring] \
+    sink_edge [list nfet sky130_fd_pr__nfet_01v8 w 7  l 20  nf 1 {*}$ring] \
+    n8l20     [list nfet sky130_fd_pr__nfet_01v8 w 8  l 20  nf 1 {*}$ring] \
     n2l20     [list nfet sky130_fd_pr__nfet_01v8 w 2  l 20  nf 1 {*}$ring] \
     n4l4      [list nfet sky130_fd_pr__nfet_01v8 w 4  l 4   nf 1 {*}$ring] \
+    n8l4      [list nfet sky130_fd_pr__nfet_01v8 w 8  l 4   nf 1 {*}$ring] \
     cascode   [list nfet sky130_fd_pr__nfet_01v8 w 10 l 1   nf 2 {*}$ring] \
     casc_edge [list nfet sky130_fd_pr__nfet_01v8 w 10 l 1   nf 1 {*}$ring] \
     sinker    [list nfet sky130_fd_pr__nfet_01v8 w 4  l 4   nf 6 {*}$ring] \
@@ -113,11 +114,10 @@ lappend rows [list 1.5 [list [list rb $rb_units] [list rz $rz_units] {miller}]]
 
 # bias lines
 lappend rows {1.5 {
-    {n4l20 PT NS ET1 VSS} {n4l20 ET1 NS ET2 VSS} {n4l20 ET2 NS VSS VSS}
-    {n2l20 NC NC VSS VSS} {n4l4 NB NB VSS VSS} {n4l4 PB NB VSS VSS}
+    {n2l20 NC NC VSS VSS} {n4l4 NB NB VSS VSS} {n8l4 PB NB VSS VSS}
 }}
 lappend rows {1.5 {
-    {n16l20 NS NS ESA VSS} {n16l20 ESA NS ESB VSS} {n16l20 ESB NS VSS VSS}
+    {n8l20 NS NS ESA VSS} {n8l20 ESA NS ESB VSS} {n8l20 ESB NS VSS VSS}
 }}
 
 # sinks, the two stacks interleaved level by level
@@ -156,8 +156,8 @@ foreach pattern {{B A A B} {A B B A}} {
 
 # pMOS from VDD
 lappend rows {1.5 {
-    {cut RB0 PDH VDD VDD} {p8l4 PB PB VDD VDD} {p32l4 NS PB VDD VDD}
-    {p8l4 NC PB VDD VDD} {p8l4 PT PT VDD VDD} {p32l4 TAIL PT VDD VDD}
+    {cut RB0 PDH VDD VDD} {p16l4 PB PB VDD VDD} {p16l4 NS PB VDD VDD}
+    {p8l4 NC PB VDD VDD} {p32l4 TAIL PB VDD VDD}
     {load VDD VDD VDD VDD} {load D5 D5 VDD VDD} {load S1 D5 VDD VDD}
     {load VDD VDD VDD VDD} {driver OUT S1 VDD VDD}
 }}
@@ -286,7 +286,7 @@ set row_count $row_index
 # probed nets and the Miller plates run to a spine. The plates take the two
 # spines nearest the capacitor.
 
-set ports  {VDD VSS INP INN OUT S1 PDH PB NB}
+set ports  {VDD VSS INP INN OUT S1 PDH PB NB NS}
 set probes {TAIL F1 F2 D5}
 set plates {S1 CZ}
 
