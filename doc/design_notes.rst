@@ -71,10 +71,16 @@ The OTA was reworked so that its output is referred to VDD. Each failure below w
      - Folded cascode. Its sinks sit on a bias line, so their size adds no pole in the signal path.
    * - VREF sigma 5.24 mV at tt (mismatch bench, folded cascode with a 1 uA pMOS load of 64 um2)
      - The pMOS load ran in weak inversion, so its mismatch reached the input as a current error at full weight.
-     - Load current halved to 0.5 uA in 8 by 8 um devices, sinks of three L = 20 devices in series. The bench read 3.25 mV on the schematic core, and 4.43 mV after the core was extracted and the samples drawn again.
+     - Load current halved to 0.5 uA in 8 by 8 um devices, sinks of three L = 20 devices in series, which gave 3.25 mV. The load went back up to 1.5 uA for the slew (two rows below), where the bench read 3.58 mV with every block as schematic.
    * - VREF held at 0.29 V for about 10 us after release (wave run at tt)
-     - The tail came up before the sinks, whose bias line charges about 12 pF. The tail current charged the pair's n-well and gates to VDD, and the sinks then discharged that charge with only 1 uA of margin over the tail.
-     - The tail is mirrored from the sink line, so it follows the sinks at wake-up, and the sink line runs at 4 uA. VREF settled 8 us after PD at tt.
+     - The tail came up before the sinks, whose bias line charges about 12 pF from 1 uA. The tail current charged the pair's n-well and gates to VDD, and the sinks then removed that charge with only 1 uA of margin over the tail.
+     - First attempt: the tail was mirrored from the sink line. VREF then settled 8 us after PD at tt, but see the next two rows.
+   * - VREF sagged to 60% of its final value for about 3 us after release, and READY rose 0.32 us early after the fast ramp (startup bench, ss at 125 C, extracted core and OTA)
+     - The bias lines woke in a chain (NB, then PB from 1 uA, then the sink line, then the tail), so the first stage had no tail current when the start-up released.
+     - The pMOS bias line runs at 2 uA, the tail is taken from it again, and the start-up adds about 8 uA into the sink line until release. The first stage then had its tail at the release, and the fast ramp settled 11.6 us after the ramp (schematic OTA).
+   * - VREF peaked at 1.02 V after the dip to 1.0 V and READY rose 8 us early (startup bench, ss at 125 C)
+     - Each sink carried 2.5 uA against a 4 uA tail. Driven hard, one side of the fold ran dry and the pair's overflow went to the other side, so S1 slewed at only 1 uA through the Miller capacitor, and VG took 13 us to come back up from ground.
+     - Sinks of 3.5 uA, so that each carries nearly the whole tail, and a pMOS load of 1.5 uA. In a dip run at ss and 125 C the peak fell to 0.73 V and VREF settled 4 us after VDD returned.
    * - Line regulation read 0.141 mV, which signoff took for a unit error (trim bench, tt)
      - The new OTA rejects the supply by about 60 dB at low frequency.
      - The trim bench lists line_mv under as_printed.
