@@ -40,7 +40,7 @@ The analog top level is the subcircuit corvane in design/corvane.spice, and the 
 | COUNT[3:0] | in | READY delay in clock cycles after the synchronised STARTED |
 | READY | out | VREF valid, low while PD is high or STARTED is low |
 
-READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT = 0 is legal, but VREF may then still be settling when READY rises. The least safe COUNT at every corner is not measured yet.
+READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT = 0 is legal, but VREF may then still be settling when READY rises. On the circuit of commit 6be9353 the least COUNT that kept VREF within 0.5% of its final value from READY on was 3 at ss and -40 C and 2 at ff and 125 C (Corvane long runs, section 6). The typical corner was not run.
 
 ## 3. Results
 
@@ -85,7 +85,9 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 | tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, settling) |
 | tests/ | tests of the measurement code and of the co-simulation, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| runs/ | the long runs outside CI and their configuration of crossing corners |
+| tcl/cases.tcl | tree copies, netlist edits and signoff output readers for the long runs |
+| doc/ | design review, design notes and the results of the long runs |
 
 ## 5. Tools and use
 
@@ -96,6 +98,13 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 | `make` | builds the sequencer and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
 | `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
 | `make mismatch300` | wakes 300 mismatch samples from power-down at each corner, outside CI |
+| `make startup_offsets` | start-up with the OTA offset forced to plus and minus 3 sigma, at PTAT 0 and 15, ss at -40 C and ff at 125 C, outside CI |
+| `make crossings` | wake-up, loop and power-down at the crossing corners of runs/long.toml, outside CI |
+| `make trimlines` | line regulation at PTAT 0 and 15 and output codes 0 and 7, ss at -40 C and ff at 125 C, outside CI |
+| `make slowslew`, `make fastslew` | wake-up at ss with the OTA second-stage current scaled by 0.75 and 1.25, outside CI |
+| `make count` | VREF against its final value at READY for COUNT 0 to 8, ss and ff, outside CI |
 | `bash .ci/run` | installs the Debian packages, checks the machine's tools and runs `make test` with an empty HOME |
+
+The long runs write their logs and a summary under build/runs, and edit copies of the project under build/cases alone. They name devices inside the OTA through the Makefile variables OTA_INPUT and SECOND_STAGE alone.
 
 `.ci/run` took 218 s on this machine (8 cores) for commit f5167b9, of which the specification check took 205 s.
