@@ -15,7 +15,11 @@ foreach table [list $voltage $current] {
         error "psrr.tcl: the three runs have different frequencies"
     }
 }
-set rejection [measure::magnitude_db [dict get $ripple v(vref)]]
+# rejection in dB, positive where VREF carries less ripple than VDD
+set rejection {}
+foreach gain [measure::magnitude_db [dict get $ripple v(vref)]] {
+    lappend rejection [expr {-$gain}]
+}
 
 # loop crossover
 set loop [measure::tian_loop_gain \
@@ -28,4 +32,4 @@ foreach {name frequency} [list psrr_1k_db 1e3 psrr_100k_db 1e5 psrr_1m_db 1e6 \
     puts [format "%s = %.2f" $name [measure::interp $freqs $rejection $frequency]]
 }
 puts [format "crossover_khz = %.2f" [expr {$crossover / 1e3}]]
-puts [format "psrr_worst_db = %.2f" [measure::worst $rejection max]]
+puts [format "psrr_least_db = %.2f" [measure::worst $rejection min]]
