@@ -573,4 +573,58 @@ proc measure::least_settled {codes errors tolerance} {
     return $least
 }
 
+# ------------------------------------------------------------------------------
+# Extracted capacitance
+# ------------------------------------------------------------------------------
+# Sum of the capacitors of one subcircuit of a SPICE text that touch each of
+# the given nets, in farads. A capacitor between two of the nets counts for
+# both. The subcircuit must exist and hold at least one capacitor.
+
+proc measure::net_capacitance {text cell nets} {
+    set inside 0
+    set found 0
+    set capacitors 0
+    set totals [dict create]
+    foreach net $nets {
+        dict set totals $net 0.0
+    }
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match {c*} $first]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            error "net_capacitance: capacitor line \"$line\" is not name node node value"
+        }
+        lassign $words - a b value
+        set value [check_number $value "net_capacitance: value of [lindex $words 0]"]
+        incr capacitors
+        foreach net $nets {
+            if {$a eq $net || $b eq $net} {
+                dict set totals $net [expr {[dict get $totals $net] + $value}]
+            }
+        }
+    }
+    if {!$found} {
+        error "net_capacitance: no subcircuit $cell"
+    }
+    if {!$capacitors} {
+        error "net_capacitance: subcircuit $cell holds no capacitor"
+    }
+    return $totals
+}
+
 package provide corvane::measure 1.0

@@ -423,6 +423,36 @@ test average-2.6 {garbled time} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ------------------------------------------------------------------------------
+# net_capacitance
+# ------------------------------------------------------------------------------
+
+proc case_text {name} {
+    global cases
+    measure::read_text [file join $cases $name] test
+}
+
+test net_capacitance-1.1 {sums the capacitors that touch each net} -body {
+    set totals [measure::net_capacitance [case_text extracted_cells.spice] cell_a {TAPA TAPB}]
+    list [dict get $totals TAPA] [dict get $totals TAPB]
+} -match close -result {1.25e-14 5.5e-15}
+
+test net_capacitance-1.2 {keeps to the named cell} -body {
+    dict get [measure::net_capacitance [case_text extracted_cells.spice] cell_b {OUT TAPA}] OUT
+} -match close -result 4e-14
+
+test net_capacitance-1.3 {missing cell fails} -body {
+    measure::net_capacitance [case_text extracted_cells.spice] cell_c {TAPA}
+} -returnCodes error -match glob -result {*no subcircuit cell_c*}
+
+test net_capacitance-1.4 {garbled value fails} -body {
+    measure::net_capacitance [case_text extracted_garbled.spice] cell_a {TAPA}
+} -returnCodes error -match glob -result {*value of C1*}
+
+test net_capacitance-1.5 {a cell with no capacitor fails} -body {
+    measure::net_capacitance [case_text extracted_no_caps.spice] cell_a {TAPA}
+} -returnCodes error -match glob -result {*holds no capacitor*}
+
+# ------------------------------------------------------------------------------
 # Magnitude in dB
 # ------------------------------------------------------------------------------
 
