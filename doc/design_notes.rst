@@ -81,6 +81,9 @@ The OTA was reworked so that its output is referred to VDD. Each failure below w
    * - VREF peaked at 1.02 V after the dip to 1.0 V and READY rose 8 us early (startup bench, ss at 125 C)
      - Each sink carried 2.5 uA against a 4 uA tail. Driven hard, one side of the fold ran dry and the pair's overflow went to the other side, so S1 slewed at only 1 uA through the Miller capacitor, and VG took 13 us to come back up from ground.
      - Sinks of 3.5 uA, so that each carries nearly the whole tail, and a pMOS load of 1.5 uA. In a dip run at ss and 125 C the peak fell to 0.73 V and VREF settled 4 us after VDD returned.
+   * - VREF peaks above 0.75 V in two start-up cases (startup bench, CI run of commit cada979): 0.77 to 0.92 V after the 3 us PD pulse at -40 C, 0.81 and 0.90 V at tt and ff after the dip to 1.0 V at 125 C
+     - In the dip STARTED falls, so the VG sink and the boost into S1 return while the output device has no headroom, and VG is left near ground. When VDD comes back the mirrors see nearly all of it across VSG until the OTA, slewing at about 3 uA into 14.6 pF, lifts VG again. The PD-pulse case was read only as VREF, STARTED and READY waveforms, and its cause was not analysed further.
+     - Not fixed. READY is low while either peak lasts, and the startup row is met in every case. One attempt is recorded: a VG sink of 4 uA in place of 8 uA raised the peaks to 1.17 V (ff, -40 C), 0.95 V (ff, 125 C) and 0.86 V (tt, 125 C) in `signoff sim` startup runs on a copy of commit c613a20.
    * - Line regulation read 0.141 mV, which signoff took for a unit error (trim bench, tt)
      - The new OTA rejects the supply by about 60 dB at low frequency.
      - The trim bench lists line_mv under as_printed.
@@ -107,8 +110,8 @@ The noise stretch row was given three recorded attempts. Each figure is the nois
      - 143 to 147 uVrms
      - 36 to 38 degrees
    * - 3
-     - Folded cascode, 2 uA a side, sinks of three L = 20 devices in series, pMOS load of 0.5 uA
-     - 124 uVrms (120 at ss, 132 at ff)
-     - 59 degrees or more at every corner
+     - Folded cascode, 2 uA a side, sinks of three L = 20 devices in series, pMOS load of 0.5 uA (later 1.5 uA with 3.5 uA sinks, for the slew)
+     - 124 uVrms, and 129 uVrms (122 at ss, 139 at ff) in its final form in the CI run of commit cada979
+     - 56 degrees or more at every corner in that run
 
-Attempt 3 is kept, because it holds every binding row with the most margin. In its noise run at tt, with the core extracted, the input pair gives 48 uVrms, the NB bias diode 28 uVrms through the second-stage sink, the pMOS load 30 uVrms, the sinks about 45 uVrms and the core mirrors and pair most of the rest. The stretch row stays missed at 120 to 132 uVrms, and it is listed in signoff/pending. The levers left are a longer NB diode and second-stage sink, which slowed the wake-up when tried because the start-up's VG sink shares that line, and more current in the input pair, which the supply row allows only in part (34.2 uA at PTAT 15 against 40 uA).
+Attempt 3 is kept, because it holds every binding row with the most margin. In a `signoff sim` noise run at tt on commit 6df81bd (core extracted, OTA schematic, load of 0.5 uA), the input pair gives 48 uVrms, the NB bias diode 28 uVrms through the second-stage sink, the pMOS load 30 uVrms, the sinks about 45 uVrms and the core mirrors and pair most of the rest. The stretch row stays missed at 122 to 139 uVrms, and it is listed in signoff/pending. The levers left are a longer NB diode and second-stage sink, which slowed the wake-up when tried because the start-up's VG sink shares that line, and more current in the input pair, which the supply row allows only in part (34.9 uA at PTAT 15 against 40 uA in the same run).

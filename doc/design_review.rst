@@ -110,7 +110,7 @@ The first whole circuit was reviewed as netlists and waveforms (R1 to R5), and t
      - VREF peaked at 1.6 to 2.6 times its final value in every start-up case.
      - minor
      - The slew boost into S1 and a VG sink are released with the injection, and the pMOS output device is alive during the final approach.
-     - wakeup and startup benches print vref_peak_v; make slowslew and make fastslew.
+     - wakeup and startup benches print vref_peak_v; make slowslew and make fastslew. The peak stays above 0.75 V after a short PD pulse at -40 C and after the brown-out dip at 125 C, with READY low (design notes).
    * - R4
      - The release point in the README came from decks that the project did not hold.
      - minor

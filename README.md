@@ -1,8 +1,8 @@
 # Corvane
 
-Corvane is a 0.5 V reference hard macro for a SKY130 power-management chip. It feeds the buck and LDO error amplifiers and the supervisors, and it is parked in power-down between bursts. The circuit is an all-MOS current-mode bandgap. Weak-inversion nfet_01v8 devices at 8:1 replace the junctions, three matched pfet_01v8 mirrors share one gate line (VG), and res_high_po unit resistors sum a PTAT and a CTAT current into the output string. A two-stage Miller OTA with a pMOS input pair holds the split-string taps equal. The PTAT trim (4 bits) sets the slope, the output trim (3 bits) sets the value, and a 1 MHz SystemVerilog sequencer raises READY a pin-set number of cycles after the start-up detector releases.
+Corvane is a 0.5 V reference hard macro for a SKY130 power-management chip. It feeds the buck and LDO error amplifiers and the supervisors, and it is parked in power-down between bursts. The circuit is an all-MOS current-mode bandgap. Weak-inversion nfet_01v8 devices at 8:1 replace the junctions, three matched pfet_01v8 mirrors share one gate line (VG), and res_high_po unit resistors sum a PTAT and a CTAT current into the output string. A two-stage Miller OTA holds the split-string taps equal. Its pMOS input pair feeds a folded-cascode first stage, and its output stage is a pMOS device from VDD, so that VG follows VDD above the loop crossover and VREF rejects supply ripple. The PTAT trim (4 bits) sets the slope, the output trim (3 bits) sets the value, and a 1 MHz SystemVerilog sequencer raises READY a pin-set number of cycles after the start-up detector releases.
 
-This revision is the first whole circuit at transistor level. Every analog block is schematic only, and no block has been laid out.
+The core and the OTA are drawn in Magic from the kit's device generators, and every bench simulates them extracted (capacitance only). The start-up block and the power-down stage are schematic, and the wires between blocks carry estimated loads. The datasheet, the real-number model and the sequencer's own checks are not built yet.
 
 ## 1. Block diagram
 
@@ -13,15 +13,16 @@ The macro is built from four analog leaves and the sequencer.
        +---------+---------+-------------------+
        |         |         |                   |
      [MP1]     [MP2]     [MP3]  <--- VG ---+---[corvane_startup]--> STARTED --+
-       |         |         |               |     (sense, release,           |
-      VA        VB        R2 string        |      injection into TAPA,      |
-   MN1 || R1A  R0+MN2||R1B  |  tap select  |      slew boost into S1)       |
-       |         |          +--> VREF      |                                v
+       |         |         |               |     (sense, release, until    |
+      VA        VB        R2 string        |      release: injection into  |
+   MN1 || R1A  R0+MN2||R1B  |  tap select  |      TAPA, boost into S1, VG  |
+       |         |          +--> VREF      |      sink, sink-line kick)    v
      TAPA      TAPB                        |                      [corvane_seq] --> READY
        |         |                         |                       CLK, COUNT[3:0]
        +--> [corvane_ota] --- OUT ---------+
+            folded cascode, pMOS output from VDD
                  ^
-     PD --> [corvane_pd]: VG pull-up, S1 clamp, VREF pull-down, bias and injection cuts
+     PD --> [corvane_pd]: VG pull-up, S1 held at VDD, VREF pull-down, bias and injection cuts
 ```
 
 ## 2. Ports
@@ -44,34 +45,52 @@ READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT
 
 ## 3. Results
 
-The following figures come from the schematic (no layout is extracted yet), from `signoff run signoff/corvane.toml` as run by `.ci/run` on commit f5167b9 on 2026-12-22. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low.
+The figures below come from `signoff run signoff/corvane.toml` as run by `.ci/run` on a clean clone of commit cada979 on 2026-12-23, with the core and the OTA extracted and the start-up block and power-down stage as schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search. Rows that follow the bias current run at PTAT codes 0, 8 and 15 and keep the worst.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| TC after trim, box method | at most 100 ppm/C | 41.6 ppm/C | ff | met |
-| Line regulation, 1.62 to 1.98 V | at most 8 mV | 1.53 mV | ff | met |
-| VREF mismatch sigma before trim | at most 5 mV | 3.34 mV | tt, 30 seeds | met |
-| Wake-up, COUNT = 8, 2 pF | at most 25 us | 15.0 us | ss, PTAT 0 | met |
-| Supply current | at most 40 uA | 30.0 uA | tt, PTAT 15 | met |
-| Power-down current | at most 0.5 uA | 0.011 uA | ff, PTAT 15 | met |
-| OTA loop phase margin | at least 50 deg | 61.8 deg | ss, PTAT 0 | met |
-| VREF before trim, typical | 0.495 to 0.505 V | 0.5032 V | tt | met |
-| VREF before trim, every corner | 0.45 to 0.55 V | 0.5121 V | ss | met |
-| Start-up, hot and cold | at most 20 us | 12.4 us | ss, -40 C | met |
-| TC, stretch | at most 50 ppm/C | 41.6 ppm/C | ff | met |
-| Output noise, 10 Hz to 100 kHz | at most 100 uVrms | 191 uVrms | ff | missed, stretch |
+| TC after trim, box method | at most 100 ppm/C | 48.3 ppm/C | ff | met |
+| Line regulation, 1.62 to 1.98 V | at most 8 mV | 0.60 mV | ss | met |
+| VREF mismatch sigma before trim | at most 5 mV | 3.86 mV | tt, 30 seeds | met |
+| Wake-up, COUNT = 8, 2 pF | at most 25 us | 12.0 us | every corner | met |
+| Supply current | at most 40 uA | 34.9 uA | tt, PTAT 15 | met |
+| Power-down current | at most 0.5 uA | 0.19 uA | ff, PTAT 0, entered from running | met |
+| OTA loop phase margin | at least 50 deg | 56.1 deg | ss, PTAT 0 | met |
+| VREF before trim, typical | 0.495 to 0.505 V | 0.4992 V | tt | met |
+| VREF before trim, every corner | 0.45 to 0.55 V | 0.5091 V | ss | met |
+| Start-up, hot and cold | at most 20 us | 13.1 us | ss, 125 C, fast ramp | met |
+| Supply rejection, least from 10 Hz to 10 MHz (project row) | at least 0 dB | 8.8 dB | ss, PTAT 15 | met |
+| TC, stretch | at most 50 ppm/C | 48.3 ppm/C | ff | met |
+| Output noise, 10 Hz to 100 kHz, stretch | at most 100 uVrms | 139 uVrms | ff | missed |
+
+The project row on the extracted wiring of the taps (at most 0.5 pF each) came after that run. A `signoff sim signoff/corvane.toml wiring` run on commit c613a20 read 0.144 pF on TAPA, 0.149 pF on TAPB and 0.197 pF on the VG line, core and OTA together. The noise row reads 129 uVrms at tt and 122 uVrms at ss, and its three recorded attempts are in the design notes. It is listed in signoff/pending.
 
 The trim search of the same run chose these codes.
 
 | Corner | PTAT code | Output code | VREF at 20 C |
 |---|---|---|---|
-| tt | 8 | 4 | 0.5032 V |
-| ss | 9 | 3 | 0.5040 V |
-| ff | 7 | 5 | 0.5028 V |
+| tt | 9 | 4 | 0.5034 V |
+| ss | 10 | 2 | 0.4956 V |
+| ff | 8 | 5 | 0.5029 V |
 
-The wake-up bench of the same run prints the STARTED time, 2.5 us at ff, 3.4 us at tt and 4.9 us at ss after PD falls, and the OTA tail margin (source-drain voltage of the tail device), 0.19 V at ss and -40 C. In the start-up bench of the same run, READY never rose while VDD was in range and VREF was outside 0.5% of its final value, in any case at any corner.
+The PSRR bench of the same run prints the rejection at VREF with the 2 pF load, at PTAT 8. The crossover is that of the loop gain taken in the same deck.
 
-The start-up detector releases at 33% to 53% of the final current. That was measured as VREF at the STARTED edge over its final value, in copies of the wake-up decks of `signoff sim` at PTAT 0, 8 and 15 with that one measure added, on the circuit of commit f5167b9. On the same circuit, `signoff sim signoff/corvane.toml mismatch --samples 300` (what `make mismatch300` runs) woke 300 mismatch samples from power-down at each corner, and every sample started, with a VREF sigma before trim of 3.71 mV at tt, 3.86 mV at ss and 3.55 mV at ff.
+| Corner | 1 kHz | 100 kHz | 1 MHz | At the crossover | Least, 10 Hz to 10 MHz | Crossover |
+|---|---|---|---|---|---|---|
+| tt | 57.4 dB | 17.7 dB | 24.8 dB | 13.4 dB | 10.8 dB | 167 kHz |
+| ss | 48.8 dB | 16.3 dB | 23.2 dB | 11.4 dB | 8.9 dB | 173 kHz |
+| ff | 58.6 dB | 18.6 dB | 25.6 dB | 14.7 dB | 12.0 dB | 161 kHz |
+
+The wake-up bench of the same run prints, from PD falling, the STARTED time (1.23 us at ff, 1.48 us at tt, 1.74 us at ss), VREF at the STARTED edge over its final value (0.50 to 0.60 at ff, 0.58 to 0.65 at tt, 0.61 to 0.67 at ss over PTAT 0, 8 and 15), the VREF peak (at most 0.547 V) and the OTA tail margin (0.18 V at ss, -40 C and PTAT 15). In the start-up bench of the same run READY never rose while VDD was in range and VREF was outside 0.5% of its final value, in any case at any corner. The VREF peak stays below 0.75 V except in two cases. After the 3 us PD pulse at -40 C it reaches 0.92 V at ff, 0.86 V at tt and 0.77 V at ss, and after the dip to 1.0 V at 125 C it reaches 0.90 V at ff and 0.81 V at tt. In both cases STARTED falls or PD is high, so READY is low while the peak lasts. The design notes give the cause.
+
+The drawn blocks each pass their own configuration of kind analog in the same CI run (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and their block rows).
+
+| Block | Size | Area | Block rows |
+|---|---|---|---|
+| corvane_core | 223.3 by 191.7 um | 42 808 um2 | VREF of the core alone where TAPA equals TAPB (limit 0.45 to 0.55 V), 0.497 to 0.510 V. Centroid offsets of MN1 against MN2 and between the mirror branches (limit 0.5 um), 0 um as placed |
+| corvane_ota | 151.3 by 278.3 um | 42 100 um2 | open-loop DC gain into 13 pF (limit at least 60 dB), 99.4 to 100.9 dB |
+
+The pictures doc/corvane_core.png and doc/corvane_ota.png were generated by layout/picture.py from the GDS that `make layout` writes.
 
 Every item not yet built is listed with its reason in signoff/pending, which CI prints.
 
@@ -92,7 +111,7 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 
 ## 5. Tools and use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. `make pictures` also needs the klayout module of $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN, because the model, the sequencer checks and the layout stand in signoff/pending.
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. `make pictures` also needs the klayout module of $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN on signoff/corvane.toml, because the model and the sequencer checks stand in signoff/pending, and in SIGNOFF PASS on the configurations of the two drawn blocks.
 
 | Command | What it does |
 |---|---|
@@ -110,4 +129,4 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 
 The long runs write their logs and a summary under build/runs, and edit copies of the project under build/cases alone. They name devices inside the OTA through the Makefile variables OTA_INPUT and SECOND_STAGE alone.
 
-`.ci/run` took 218 s on this machine (8 cores) for commit f5167b9, of which the specification check took 205 s.
+`.ci/run` took 904 s on this machine (8 cores, otherwise idle) for commit cada979, of which the specification check of signoff/corvane.toml took 829 s.
