@@ -49,7 +49,7 @@ $(SEQ_VVP): $(SEQ_SRC) | tools
 # fails here rather than leaving an old layout behind.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl | tools
+build/layout/%.gds: layout/%.tcl tcl/layout_rows.tcl | tools
 	@mkdir -p build/layout
 	rm -f $@ build/layout/$*.centroid
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || \

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl layout_rows.tcl]
 set out  [file join $root build layout]
 file mkdir $out
 cd $out
@@ -66,15 +67,6 @@ set channel_gap  0.5
 set spine_pitch  0.8
 set spine_half   0.2
 set row_space    0.6
-
-proc snap_um {value} {
-    expr {round($value * 200) / 200.0}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [snap_um $x0]um [snap_um $y0]um [snap_um $x1]um [snap_um $y1]um
-    paint $layer
-}
 
 # ------------------------------------------------------------------------------
 # Resistor chains
@@ -166,16 +158,6 @@ lappend rows {1.5 {
 # Generated cells
 # ------------------------------------------------------------------------------
 
-proc row_width {gap items} {
-    global bounds
-    set width [expr {-$gap}]
-    foreach item $items {
-        lassign $bounds([lindex $item 0]) x0 y0 x1 y1
-        set width [expr {$width + $x1 - $x0 + $gap}]
-    }
-    return $width
-}
-
 proc generate {name} {
     global shape cell bounds
     set generator [lindex $shape($name) 1]
@@ -196,31 +178,6 @@ foreach name [array names shape] {
 # ------------------------------------------------------------------------------
 # A terminal is {side x y net}, with y taken from the row bottom until the
 # channel heights are known.
-
-proc mos_terminals {name drain gate source bulk cx cy} {
-    global shape bounds diff_shift gate_contact
-    lassign $shape($name) kind
-    set parameters [lrange $shape($name) 2 end]
-    set w  [dict get $parameters w]
-    set l  [dict get $parameters l]
-    set nf [dict get $parameters nf]
-    set pitch [expr {$l + 0.29}]
-    set bottom [expr {$cy - $w / 2.0 - [dict get $diff_shift $kind]}]
-
-    set terminals {}
-    for {set stripe 0} {$stripe <= $nf} {incr stripe} {
-        set net [expr {$stripe % 2 ? $source : $drain}]
-        lappend terminals [list bottom [expr {$cx + ($stripe - $nf / 2.0) * $pitch}] \
-            [expr {$bottom + 0.2}] $net]
-    }
-    for {set finger 0} {$finger < $nf} {incr finger} {
-        lappend terminals [list top [expr {$cx + ($finger - ($nf - 1) / 2.0) * $pitch}] \
-            [expr {$bottom + $w + [dict get $gate_contact $kind]}] $gate]
-    }
-    lassign $bounds($name) x0 y0
-    lappend terminals [list bottom [expr {$cx + $x0 + 0.265}] [expr {$cy + $y0 + 0.6}] $bulk]
-    return $terminals
-}
 
 proc res_terminals {name units cx cy} {
     global shape bounds res_pitch res_end
@@ -347,14 +304,6 @@ dict for {channel pairs} $channel_nets {
     dict set track_count $channel [llength $ends]
 }
 
-proc channel_height {channel} {
-    global track_count track_pitch channel_gap
-    if {![dict exists $track_count $channel]} {
-        return 0.0
-    }
-    expr {$channel_gap + [dict get $track_count $channel] * $track_pitch}
-}
-
 # row heights
 set y 0.0
 for {set row 0} {$row < $row_count} {incr row} {
@@ -365,16 +314,6 @@ for {set row 0} {$row < $row_count} {incr row} {
     set y [expr {$y + [channel_height "$row top"] + $row_space}]
 }
 set top_edge [expr {$y + 1.0}]
-
-proc track_y {channel track} {
-    global row_bottom row_top channel_gap track_pitch track_half
-    lassign $channel row side
-    set offset [expr {$channel_gap + $track * $track_pitch + $track_half}]
-    if {$side eq "top"} {
-        return [expr {$row_top($row) + $offset}]
-    }
-    expr {$row_bottom($row) - $offset}
-}
 
 # ------------------------------------------------------------------------------
 # Drawing
