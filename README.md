@@ -102,7 +102,8 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 | rtl/ | the sequencer and its d_cosim wrapper |
 | layout/ | the Magic scripts that draw the core and the OTA from the kit's device generators, and the picture script |
 | benches/ | ngspice testbenches, their Tcl post scripts and the trim search |
-| tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, settling) |
+| tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, dB magnitude, settling, extracted net capacitance) |
+| tcl/layout_rows.tcl | row, track and terminal procedures shared by the layout scripts |
 | tcl/cases.tcl | tree copies, netlist edits and signoff output readers for the long runs |
 | runs/ | the long runs outside CI and their configuration of crossing corners |
 | tests/ | tests of the measurement code, the long-run code and the co-simulation, with their inputs in tests/cases, and the planted faults in tests/faults |
