@@ -69,8 +69,8 @@ XMJ3   TAPA  PDH     J2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * ------------------------------------------------------------------------------
 * While starting, about 4 uA into S1 holds the output device off and 8 uA
 * out of VG pulls the mirror gates down. Both are released with the
-* injection, after which the Miller capacitor sets a slow final approach and
-* VREF does not overshoot.
+* injection, after which the Miller capacitor sets the final approach, so
+* that VREF settles from a long power-down with little overshoot.
 XMB1   B1    PB      VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 XMB2   B2    STARTED B1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3   S1    PDH     B2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
