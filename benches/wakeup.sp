@@ -46,11 +46,10 @@ meas tran t_pd      when v(pd)=0.5*v(vdig) fall=1
 meas tran t_started when v(started)=0.5*v(vdig) rise=1
 meas tran t_ready   when v(ready)=0.5*v(vdig) rise=1
 meas tran vref_v    find v(vref) at=59.9u
-let band_high = 1.005*vref_v
-let band_low  = 0.995*vref_v
-meas tran t_high when v(vref)=band_high cross=last
-meas tran t_low  when v(vref)=band_low  cross=last
-let t_settle = max(t_high, t_low)
+* VREF may settle from below without ever leaving the band on the high side,
+* so settling is the last time its distance from final crosses the band edge.
+let outside = abs(v(vref) - vref_v) - 0.005*vref_v
+meas tran t_settle when outside=0 cross=last
 let wake_us = (max(t_ready, t_settle) - t_pd)*1e6
 let started_us = (t_started - t_pd)*1e6
 meas tran vref_peak_v max v(vref) from=5u to=59.9u
