@@ -49,8 +49,15 @@ XMCB   NC   NC   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* 4 uA tail, 2 uA a side for a low input noise
-XMPT   TAIL PB   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+* 4 uA tail, 2 uA a side for a low input noise. The tail is mirrored from the
+* sink line, so that it never runs ahead of the sinks. A tail that did
+* charged the pair's n-well and gates to VDD at ss and -40 C, and the loop
+* then sat for several us at 55% of its current.
+XMNT1  PT   NS   ET1  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT2  ET1  NS   ET2  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNT3  ET2  NS   VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPTD  PT   PT   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPT   TAIL PT   VDD  VDD sky130_fd_pr__pfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 
 * Weak inversion, n-well tied to the tail to save VSG at ss cold
 XM1    F1   INN  TAIL TAIL sky130_fd_pr__pfet_01v8 w=240 l=4 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
@@ -84,7 +91,8 @@ XM8    S1   D5   VDD  VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.
 XM9    OUT  S1   VDD  VDD sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4 ad=13.92 as=13.92 pd=98.3 ps=98.3
 XM10   OUT  NB   VSS  VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=6 ad=6.96 as=6.96 pd=51.5 ps=51.5
 
-* Miller RC, MIM units of 30 by 30 um
+* Miller RC, MIM units of 30 by 30 um. Three Rz units gave 7 to 10 degrees
+* more margin than two, and 58 degrees at ss, -40 C with low resistance.
 XCC1   S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2   S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC3   S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -94,6 +102,7 @@ XCC6   S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC7   S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC8   S1   CZ   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRZ1   CZ   RZ1  VSS sky130_fd_pr__res_high_po w=1.41 l=29
-XRZ2   RZ1  OUT  VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XRZ2   RZ1  RZ2  VSS sky130_fd_pr__res_high_po w=1.41 l=29
+XRZ3   RZ2  OUT  VSS sky130_fd_pr__res_high_po w=1.41 l=29
 
 .ends corvane_ota

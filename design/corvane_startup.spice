@@ -77,10 +77,10 @@ XMB3   S1    PDH     B2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 XMK1   K1    NB      VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 XMK2   VG    INJ     K1  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* About 8 uA into the OTA sink line until release. The line carries the gates
+* About 16 uA into the OTA sink line until release. The line carries the gates
 * of the long sinks, and without this the OTA first stage woke after the
 * release and VREF sagged for several us.
-XMN1   N1    PB      VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
+XMN1   N1    PB      VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=4 nf=16 ad=37.12 as=37.12 pd=265.3 ps=265.3
 XMN2   N2    STARTED N1  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3   NS    PDH     N2  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -30,6 +30,7 @@ array set shape [list \
     sink      [list nfet sky130_fd_pr__nfet_01v8 w 7  l 20  nf 2 {*}$ring] \
     sink_edge [list nfet sky130_fd_pr__nfet_01v8 w 7  l 20  nf 1 {*}$ring] \
     n8l20     [list nfet sky130_fd_pr__nfet_01v8 w 8  l 20  nf 1 {*}$ring] \
+    n4l20     [list nfet sky130_fd_pr__nfet_01v8 w 4  l 20  nf 1 {*}$ring] \
     n2l20     [list nfet sky130_fd_pr__nfet_01v8 w 2  l 20  nf 1 {*}$ring] \
     n4l4      [list nfet sky130_fd_pr__nfet_01v8 w 4  l 4   nf 1 {*}$ring] \
     n8l4      [list nfet sky130_fd_pr__nfet_01v8 w 8  l 4   nf 1 {*}$ring] \
@@ -37,7 +38,7 @@ array set shape [list \
     casc_edge [list nfet sky130_fd_pr__nfet_01v8 w 10 l 1   nf 1 {*}$ring] \
     sinker    [list nfet sky130_fd_pr__nfet_01v8 w 4  l 4   nf 6 {*}$ring] \
     rb        [list res  sky130_fd_pr__res_high_po_0p35 w 0.35 l 100 nx 15 guard 1 viagl 100] \
-    rz        [list res  sky130_fd_pr__res_high_po_1p41 w 1.41 l 29  nx 4  guard 1 viagl 100] \
+    rz        [list res  sky130_fd_pr__res_high_po_1p41 w 1.41 l 29  nx 5  guard 1 viagl 100] \
     miller    [list cap  sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 4]]
 
 # Offsets of the generated geometry from the cell origin, in um
@@ -91,7 +92,7 @@ for {set index 1} {$index <= 12} {incr index} {
 }
 lappend rb_nodes NB
 set rb_units [list $dummy {*}[series_units $rb_nodes] $dummy]
-set rz_units [list $dummy {*}[series_units {CZ RZ1 OUT}] $dummy]
+set rz_units [list $dummy {*}[series_units {CZ RZ1 RZ2 OUT}] $dummy]
 
 # ------------------------------------------------------------------------------
 # Placement table
@@ -106,6 +107,7 @@ lappend rows [list 1.5 [list [list rb $rb_units] [list rz $rz_units] {miller}]]
 
 # bias lines
 lappend rows {1.5 {
+    {n4l20 PT NS ET1 VSS} {n4l20 ET1 NS ET2 VSS} {n4l20 ET2 NS VSS VSS}
     {n2l20 NC NC VSS VSS} {n4l4 NB NB VSS VSS} {n8l4 PB NB VSS VSS}
 }}
 lappend rows {1.5 {
@@ -149,7 +151,7 @@ foreach pattern {{B A A B} {A B B A}} {
 # pMOS from VDD
 lappend rows {1.5 {
     {cut RB0 PDH VDD VDD} {p16l4 PB PB VDD VDD} {p16l4 NS PB VDD VDD}
-    {p8l4 NC PB VDD VDD} {p32l4 TAIL PB VDD VDD}
+    {p8l4 NC PB VDD VDD} {p8l4 PT PT VDD VDD} {p32l4 TAIL PT VDD VDD}
     {load VDD VDD VDD VDD} {load D5 D5 VDD VDD} {load S1 D5 VDD VDD}
     {load VDD VDD VDD VDD} {driver OUT S1 VDD VDD}
 }}
