@@ -77,7 +77,13 @@ The OTA was reworked so that its output is referred to VDD. Each failure below w
      - First attempt: the tail was mirrored from the sink line. VREF then settled 8 us after PD at tt, but see the next two rows.
    * - VREF sagged to 60% of its final value for about 3 us after release, and READY rose 0.32 us early after the fast ramp (startup bench, ss at 125 C, extracted core and OTA)
      - The bias lines woke in a chain (NB, then PB from 1 uA, then the sink line, then the tail), so the first stage had no tail current when the start-up released.
-     - The pMOS bias line runs at 2 uA, the tail is taken from it again, and the start-up adds about 8 uA into the sink line until release. The first stage then had its tail at the release, and the fast ramp settled 11.6 us after the ramp (schematic OTA).
+     - Second attempt: the pMOS bias line runs at 2 uA, the tail was taken from it again, and the start-up adds current into the sink line until release. The fast ramp then settled 11.6 us after the ramp (schematic OTA).
+   * - VREF held at 55% of its final value for 4 us after release, until STARTED fell and the start-up ran again (wave run at ss and -40 C, commit f80ec2c with three Rz units)
+     - With the tail back on the pMOS bias line, the tail could again run ahead of the sinks, whose line was still charging, and it charged the fold nodes and the pair's n-well to VDD. Whether that happens depends on the path of the start-up, which a change of Rz altered.
+     - Third attempt: the tail is mirrored from the sink line, so it can never lead the sinks, and the start-up's kick into the sink line is 16 uA. The fold nodes then stayed below 0.6 V, and VREF settled 6 us after PD at ss and -40 C, 6.5 us at tt and 8.5 us at ss and 125 C in wave runs of commit 98e71cf with every block as schematic.
+   * - Phase margin 50.3 degrees at ss, -40 C and 1.62 V with low resistance (make crossings on commit c613a20)
+     - The Miller zero resistor of two units sat too low for the fast crossover that low resistance gives.
+     - Three Rz units. In `signoff sim` loop runs at PTAT 0 the margin rose by 7 to 10 degrees, to 57.7 degrees at that crossing and 65 degrees at ss, -40 C.
    * - VREF peaked at 1.02 V after the dip to 1.0 V and READY rose 8 us early (startup bench, ss at 125 C)
      - Each sink carried 2.5 uA against a 4 uA tail. Driven hard, one side of the fold ran dry and the pair's overflow went to the other side, so S1 slewed at only 1 uA through the Miller capacitor, and VG took 13 us to come back up from ground.
      - Sinks of 3.5 uA, so that each carries nearly the whole tail, and a pMOS load of 1.5 uA. In a dip run at ss and 125 C the peak fell to 0.73 V and VREF settled 4 us after VDD returned.
