@@ -160,6 +160,18 @@ proc missed_rows {text corners} {
     return $met
 }
 
+# A case copy needs the sequencer and every layout that the sign-off
+# configuration names, because build/ is not copied.
+proc built_files {} {
+    global root sequencer
+    set text [cases::read_file [file join $root signoff corvane.toml]]
+    set files [list $sequencer]
+    foreach {- layout} [regexp -all -inline -line {^layout\s*=\s*"([^"]+)"} $text] {
+        lappend files $layout
+    }
+    return $files
+}
+
 proc range {low high} {
     set values {}
     for {set value $low} {$value <= $high} {incr value} {
@@ -290,7 +302,7 @@ proc target_startup_offsets {} {
 
     # copy with the offset source
     lassign [setting ota_input] instance net
-    set case [cases::copy_tree $root [file join $root build cases startup_offsets] [list $sequencer]]
+    set case [cases::copy_tree $root [file join $root build cases startup_offsets] [built_files]]
     set netlist [file join $case design corvane.spice]
     cases::write_file $netlist [cases::insert_offset [cases::read_file $netlist] $instance $net ota_offset]
 
@@ -390,7 +402,7 @@ proc target_slew {} {
     file delete -force $folder
 
     set devices [lassign [setting second_stage] cell parameter]
-    set case [cases::copy_tree $root [file join $root build cases $name] [list $sequencer]]
+    set case [cases::copy_tree $root [file join $root build cases $name] [built_files]]
     set netlist [file join $case design $cell.spice]
     cases::write_file $netlist [cases::scale_devices [cases::read_file $netlist] $parameter $factor $devices]
     # The edit is on the schematic, so the copy must not simulate the drawn cell.
