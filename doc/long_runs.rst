@@ -2,9 +2,11 @@
 Corvane long runs
 ==================
 
-Corvane is a 0.5 V all-MOS current-mode bandgap reference on SKY130. The long runs check the schematic at points that the sign-off configuration does not reach: forced OTA offsets at start-up, crossings of the process, resistor, temperature and supply corners, line regulation at the extreme trim codes, a scaled OTA second stage and the least safe READY delay. They are make targets outside CI. Each one writes its logs and a summary under build/runs, and edited copies of the project under build/cases, never in the product.
+Corvane is a 0.5 V all-MOS current-mode bandgap reference on SKY130. The long runs check the macro at points that the sign-off configuration does not reach: forced OTA offsets at start-up, crossings of the process, resistor, temperature and supply corners, line regulation at the extreme trim codes, a scaled OTA second stage and the least safe READY delay. They are make targets outside CI. Each one writes its logs and a summary under build/runs, and edited copies of the project under build/cases, never in the product.
 
-The results below hold for the circuit of the commits named, whose design/ folder is that of commit 6be9353. The OTA, and possibly the start-up block and the top level, are being reworked, so every run must be repeated on the new circuit.
+The results below hold for the circuit of commit c613a20. In every run the core and the OTA were simulated extracted from their drawn layout (capacitance only) and the start-up and power-down blocks as schematics, except in the slew runs of section 5, where the OTA is its edited schematic.
+
+On commit c613a20 the start-up and slew targets stopped before their first simulation, because the case copy under build/cases held the sequencer but not the drawn layouts that the sign-off configuration names. Commit 9d69247 copies those layouts too and changes nothing else, so these targets and the count target were run from it. Its design, benches and signoff folders are those of commit c613a20.
 
 1. Targets
 ==========
@@ -24,34 +26,36 @@ The targets below were each run once on this machine, with one or two ngspice pr
      - start-up bench at ss, -40 C and ff, 125 C, PTAT 0 and 15, OTA offset of plus and minus 3 sigma, after 30 mismatch samples at each of the three corners
      - 8 + 90
      - 2
-     - 10.8 min
+     - not finished
    * - crossings
      - wake-up, loop and power-down benches at six crossing corners, PTAT 0, 8 and 15
      - 54
      - 1
-     - 3.3 min
+     - 15.7 min
    * - trimlines
      - line bench at ss, -40 C and ff, 125 C, PTAT 0 and 15, output codes 0 and 7
      - 8
      - 1
-     - 0.4 min
+     - 1.9 min
    * - slowslew, fastslew
      - wake-up bench at ss, -40 C, second-stage current times 0.75 and 1.25, PTAT 0, 8 and 15
      - 3 each
-     - 2
-     - 0.2 min each
+     - 1
+     - 1.1 and 0.9 min
    * - count
      - COUNT bench at ss, -40 C and ff, 125 C, PTAT 0, 8 and 15, COUNT 0 to 8
      - 54
      - 1
-     - 5.9 min
+     - 20.4 min
    * - mismatch300
      - mismatch bench, 300 samples at each of tt, ss and ff
      - 900
-     - 2
-     - 6.3 min
+     - none
+     - not run
 
-The OTA is named in the Makefile through the variables below alone, so that the long runs follow a rework of its netlist once they are updated.
+A mismatch sample of the extracted circuit took about 3 s of one core, so mismatch300 needs about 45 core-minutes. It was not run on this commit, and the start-up target was therefore not repeated with the offset of 300 samples.
+
+The OTA is named in the Makefile through the variables below alone, so that the long runs follow a rework of its netlist.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +68,7 @@ The OTA is named in the Makefile through the variables below alone, so that the 
      - XOTA TAPB
      - OTA instance in design/corvane.spice and the net on its INP pin
    * - SECOND_STAGE
-     - corvane_ota w XM6
+     - corvane_ota w XM10
      - leaf, parameter and devices of the OTA second-stage current source
    * - SIGMAS
      - 3
@@ -86,16 +90,24 @@ In closed loop the OTA holds its two inputs apart by its own offset, so the tap 
 
    * - Corner
      - Sigma of tap_offset_mv
+     - Range of tap_offset_mv
+     - VREF sigma
    * - tt_027C_1v80
-     - 0.391 mV
+     - 0.475 mV
+     - -0.66 to +1.16 mV
+     - 3.86 mV
    * - ss_n40C_1v62
-     - 0.372 mV
+     - 0.482 mV
+     - -0.67 to +1.16 mV
+     - 4.22 mV
    * - ff_125C_1v98
-     - 0.411 mV
+     - 0.460 mV
+     - -0.63 to +1.13 mV
+     - 3.48 mV
 
-The offset forced was 3 times the worst sigma, 1.233 mV. A source VOFS was placed in series with the INP pin of XOTA in a copy of design/corvane.spice, so that INP sits that far above TAPB, and the startup bench was run in the copy through `signoff sim` with the offset of either sign. The startup bench runs five cases in turn (fast ramp, dip to 1.0 V, PD pulse, fall to 0.3 V, 1 ms ramp). A case passes when VREF settles within 0.5% of its final value, READY never rises while VREF is outside that band and VDD is in range, and STARTED is high at the end of the case.
+The offset forced was 3 times the worst sigma, 1.446 mV. A source VOFS was placed in series with the INP pin of XOTA in a copy of design/corvane.spice, so that INP sits that far above TAPB, and the startup bench was run in the copy through `signoff sim` with the offset of either sign. The startup bench runs five cases in turn (fast ramp, dip to 1.0 V, PD pulse, fall to 0.3 V, 1 ms ramp). A case passes when VREF settles within 0.5% of its final value, READY never rises while VREF is outside that band and VDD is in range, and STARTED is high at the end of the case.
 
-The following results came from commit ea8b7ba. Settling is that of the slowest of the five cases, which was the fast ramp in every run, and the VREF peak is the highest over the five cases.
+The following results came from commit c613a20 (run from commit 9d69247). Settling is that of the slowest of the five cases, which was the fast ramp in every run, and the VREF peak is the highest over the five cases. READY early is the time READY was high while VREF was outside its band.
 
 .. list-table::
    :header-rows: 1
@@ -109,92 +121,66 @@ The following results came from commit ea8b7ba. Settling is that of the slowest 
      - STARTED at the end of each case
    * - ss_n40C_1v62
      - 0
-     - -1.233 mV
-     - 13.08 us
-     - 0.846 V
-     - never
+     - -1.446 mV
+     - 15.72 us
+     - 0.763 V
+     - 1.66 us (fast ramp)
      - high
    * - ss_n40C_1v62
      - 0
-     - +1.233 mV
-     - 12.32 us
-     - 0.845 V
+     - +1.446 mV
+     - 12.70 us
+     - 0.753 V
      - never
      - high
    * - ss_n40C_1v62
      - 15
-     - -1.233 mV
-     - 12.48 us
-     - 0.847 V
-     - never
+     - -1.446 mV
+     - 15.94 us
+     - 0.790 V
+     - 1.82 us (fast ramp)
      - high
    * - ss_n40C_1v62
      - 15
-     - +1.233 mV
-     - 12.58 us
-     - 0.847 V
-     - never
-     - high
-   * - ff_125C_1v98
-     - 0
-     - -1.233 mV
-     - 7.62 us
-     - 1.300 V
+     - +1.446 mV
+     - 12.98 us
+     - 0.782 V
      - never
      - high
    * - ff_125C_1v98
      - 0
-     - +1.233 mV
-     - 7.70 us
-     - 1.300 V
+     - -1.446 mV
+     - 12.14 us
+     - 0.869 V
+     - never
+     - high
+   * - ff_125C_1v98
+     - 0
+     - +1.446 mV
+     - no result
+     - no result
+     - no result
+     - no result
+   * - ff_125C_1v98
+     - 15
+     - -1.446 mV
+     - 12.30 us
+     - 0.986 V
      - never
      - high
    * - ff_125C_1v98
      - 15
-     - -1.233 mV
-     - 7.80 us
-     - 1.303 V
-     - never
-     - high
-   * - ff_125C_1v98
-     - 15
-     - +1.233 mV
+     - +1.446 mV
      - no result
      - no result
      - no result
      - no result
 
-Seven of the eight runs started in every case, and READY never rose early in them. The run at ff, PTAT 15 and +1.233 mV failed. ngspice stopped at 60.67 us, on the falling edge of the dip, with a time reversal in the Icarus shim of d_cosim, and it stopped at the same point when that run was repeated alone. That run is therefore not verified. The same error stopped the startup bench at ss and 125 C on commit a0bbbb0 (Corvane design notes, section 1), and its cause was not investigated.
+The six runs that finished gave 3 failures (two READY-early cases and the start-up row at ss). At ss and -40 C with the offset of -1.446 mV, READY rose 1.66 us (PTAT 0) and 1.82 us (PTAT 15) early in the fast ramp, while VREF was still outside its band, and VREF settled 15.72 and 15.94 us after the ramp. The startup bench then prints 1000 us for the case, so the start-up row (at most 20 us) was missed at ss. With +1.446 mV the same cases settled by 12.70 and 12.98 us and READY never rose early, so the negative offset slows the final approach at cold. At ff and 125 C the two runs with -1.446 mV settled by 12.14 and 12.30 us and READY never rose early. The two runs with +1.446 mV at ff had not finished when this record was written, after more than 13 min each on a loaded machine, so they have no result and that half of the corner is not verified. STARTED was high at the end of every case of every finished run.
 
-VREF peaked at 1.30 V at ff and 125 C before it settled. No row bounds the peak, and READY was low while VREF was outside its band, so only a load that uses VREF before READY sees it.
+VREF peaked at 0.79 V at ss, after the PD pulse, and at 0.99 V at ff and 125 C, after the dip to 1.0 V, before it settled. No row bounds the peak, and READY was low while VREF was outside its band in these cases, so only a load that uses VREF before READY sees it.
 
-The sigma of 300 samples (section 7) is larger, so the target was run once more with OFFSET_MV=1.488, 3 times the worst of those sigmas, on the same commit. It took 10.9 min. All eight runs finished, every case started, and READY never rose early. The run at ff, PTAT 15 and +1.488 mV, next to the one that failed, settled by 7.86 us. The following table gives the slowest settling and the highest VREF peak of each corner over its four runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Offset
-     - Settled by
-     - VREF peak
-   * - ss_n40C_1v62
-     - -1.488 mV
-     - 13.08 us
-     - 0.847 V
-   * - ss_n40C_1v62
-     - +1.488 mV
-     - 12.58 us
-     - 0.847 V
-   * - ff_125C_1v98
-     - -1.488 mV
-     - 7.78 us
-     - 1.303 V
-   * - ff_125C_1v98
-     - +1.488 mV
-     - 7.86 us
-     - 1.302 V
-
-In these runs the post-script output was also read case by case. The highest peak of every run followed the dip to 1.0 V, at 0.845 to 0.847 V at ss and 1.300 to 1.303 V at ff, and the fast ramp alone reached 1.18 to 1.22 V at ff.
+The sigma of 300 samples is not known for this circuit (section 7), so the target was not repeated with OFFSET_MV.
 
 3. Crossing corners
 ===================
@@ -240,7 +226,9 @@ The crossing corners are set in runs/long.toml, which takes in the sign-off conf
      - 1.98 V
      - high
 
-Every row judged there was met, on commit bcfc7fa. The table gives the worst figure of each corner over the three PTAT codes, except VREF, which is the row's figure at PTAT 8.
+The target ran on commit c613a20 and ended with 8 failures. The phase margin and power-down current rows were met at every corner. The wake-up and VREF rows were not measured, because 6 of the 18 wake-up runs printed no wake-up time (ff_125C_1v62 at PTAT 8 and 15, ss_125C_1v62_rlow at PTAT 15, and ff_125C_1v98_rhigh at every code). In each of these runs VREF rose into its 0.5% band from below and never crossed the upper edge of the band, so the measure t_high of benches/wakeup.sp found no crossing, and the wake-up time, which is computed from it, was left undefined. The wakeup bench allows t_high to fail, but the lines that follow it do not. This is a fault of the bench's measurement, which was not changed here.
+
+The table gives the worst figure of each corner over the three PTAT codes, except VREF, which is the figure at PTAT 8. For the six runs without a wake-up time, the wake-up was taken by hand from the measures that the run did print, as the later of READY rising and VREF entering the band (t_low), after PD falling.
 
 .. list-table::
    :header-rows: 1
@@ -252,48 +240,50 @@ Every row judged there was met, on commit bcfc7fa. The table gives the worst fig
      - Phase margin
      - Power-down current
    * - ff_125C_1v62
-     - 14.00 us
-     - 3.27 us
-     - 0.5019 V
-     - 65.8 deg
-     - 0.0118 uA
+     - 12.02 us
+     - 1.71 us
+     - 0.4956 V
+     - 64.1 deg
+     - 0.185 uA
    * - ss_n40C_1v62_rlow
-     - 14.00 us
-     - 3.36 us
-     - 0.5202 V
-     - 57.8 deg
-     - 0.0072 uA
+     - 12.02 us
+     - 1.40 us
+     - 0.5170 V
+     - 50.3 deg
+     - 0.122 uA
    * - ss_125C_1v62_rlow
-     - 14.01 us
-     - 3.36 us
-     - 0.5230 V
-     - 65.5 deg
-     - 0.0111 uA
+     - 12.02 us
+     - 1.80 us
+     - 0.5173 V
+     - 62.7 deg
+     - 0.189 uA
    * - ff_n40C_1v98_rhigh
-     - 14.00 us
-     - 3.57 us
-     - 0.4918 V
-     - 60.6 deg
-     - 0.0071 uA
+     - 17.02 us
+     - 1.24 us
+     - 0.4883 V
+     - 54.8 deg
+     - 0.125 uA
    * - ff_125C_1v98_rhigh
-     - 14.01 us
-     - 3.53 us
-     - 0.4906 V
-     - 68.3 deg
-     - 0.0117 uA
+     - 13.03 us
+     - 1.54 us
+     - 0.4831 V
+     - 66.5 deg
+     - 0.191 uA
    * - ss_n40C_1v98
-     - 14.00 us
-     - 3.53 us
-     - 0.5125 V
-     - 60.2 deg
-     - 0.0063 uA
+     - 12.02 us
+     - 1.21 us
+     - 0.5095 V
+     - 52.8 deg
+     - 0.128 uA
 
-The limits are 25 us, 0.45 to 0.55 V, 50 degrees and 0.5 uA. The least phase margin, 57.8 degrees, came at ss with low resistance and -40 C, at PTAT 0. VREF before trim at PTAT 0 fell to 0.4515 V at ff with high resistance and 125 C, which no row bounds. The row vref_typical is held at the typical corner alone, and `signoff sim` judges it at whatever corner it is given, so the target sets it aside. The ss corner at -40 C with 1.62 V and high resistance is the sign-off corner ss_n40C_1v62 itself, which CI runs.
+The limits are 25 us, 0.45 to 0.55 V, 50 degrees and 0.5 uA. The least phase margin, 50.25 degrees, came at ss with low resistance and -40 C, at PTAT 0, which leaves 0.25 degrees. The row vref_typical is held at the typical corner alone, and `signoff sim` judges it at whatever corner it is given, so the target sets it aside. The ss corner at -40 C with 1.62 V and high resistance is the sign-off corner ss_n40C_1v62 itself, which CI runs.
+
+At ff with high resistance and 125 C, READY rose 12.02 us after PD at every code, while VREF entered its band 12.10, 12.52 and 13.03 us after PD at PTAT 0, 8 and 15. READY therefore rose up to 1.0 us before VREF was valid, at the default COUNT of 8. The wakeup bench does not judge that, and the wake-up row would have been met. At ff with high resistance and -40 C, READY rose 17.02 us after PD, 5 us later than at every other corner, although STARTED rose after 1.24 us and VREF settled by 9.35 us. Its cause was not examined. Before trim, VREF at PTAT 0 fell to 0.4444 V at ff with high resistance and 125 C, which no row bounds.
 
 4. Line regulation at the extreme codes
 =======================================
 
-The bench benches/trimline.sp wakes the macro from power-down at the corner's supply, then steps VDD and the logic supply to 1.62, 1.80 and 1.98 V and takes VREF 58 us after each step. line_mv is the largest minus the least of the three. VREF moved by less than 1 uV over the last 10 us of every run. The following results came from commit bcfc7fa.
+The bench benches/trimline.sp wakes the macro from power-down at the corner's supply, then steps VDD and the logic supply to 1.62, 1.80 and 1.98 V and takes VREF 58 us after each step. line_mv is the largest minus the least of the three. VREF moved by less than 1 uV over the last 10 us of every run, and STARTED was high at the end of every run. The following results came from commit c613a20.
 
 .. list-table::
    :header-rows: 1
@@ -307,60 +297,60 @@ The bench benches/trimline.sp wakes the macro from power-down at the corner's su
    * - ss_n40C_1v62
      - 0
      - 0
-     - 0.4541 V
-     - 0.4544 V
-     - 0.340 mV
+     - 0.4516 V
+     - 0.4518 V
+     - 0.212 mV
    * - ss_n40C_1v62
      - 0
      - 7
-     - 0.5146 V
-     - 0.5150 V
-     - 0.385 mV
+     - 0.5118 V
+     - 0.5121 V
+     - 0.241 mV
    * - ss_n40C_1v62
      - 15
      - 0
-     - 0.5005 V
-     - 0.5013 V
-     - 0.809 mV
+     - 0.4975 V
+     - 0.4982 V
+     - 0.659 mV
    * - ss_n40C_1v62
      - 15
      - 7
-     - 0.5672 V
-     - 0.5681 V
-     - 0.916 mV
+     - 0.5638 V
+     - 0.5646 V
+     - 0.748 mV
    * - ff_125C_1v98
      - 0
      - 0
-     - 0.4298 V
-     - 0.4310 V
-     - 1.200 mV
+     - 0.4243 V
+     - 0.4245 V
+     - 0.187 mV
    * - ff_125C_1v98
      - 0
      - 7
-     - 0.4871 V
-     - 0.4885 V
-     - 1.360 mV
+     - 0.4809 V
+     - 0.4811 V
+     - 0.211 mV
    * - ff_125C_1v98
      - 15
      - 0
-     - 0.5078 V
-     - 0.5094 V
-     - 1.615 mV
+     - 0.5015 V
+     - 0.5020 V
+     - 0.506 mV
    * - ff_125C_1v98
      - 15
      - 7
-     - 0.5755 V
-     - 0.5773 V
-     - 1.830 mV
+     - 0.5684 V
+     - 0.5689 V
+     - 0.574 mV
 
-The worst, 1.83 mV at ff with both codes at their top, is well inside the 8 mV that the specification holds at the best code.
+The worst, 0.748 mV at ss with both codes at their top, is well inside the 8 mV that the specification holds at the best code.
 
 5. Second-stage current
 =======================
 
-The width of XM6, the OTA second-stage current source, was scaled by 0.75 and by 1.25 in a copy of design/corvane_ota.spice, with its drain and source areas scaled alike and each perimeter grown by twice the change in width. The wake-up bench then ran at ss_n40C_1v62 at PTAT 0, 8 and 15.
+The second stage of the OTA is the pMOS M9 from VDD with the nMOS sink XM10, biased from NB, as its current source. The width of XM10 was scaled by 0.75 and by 1.25 in a copy of design/corvane_ota.spice, with its drain and source areas scaled alike and each perimeter grown by twice the change in width. The copy of the sign-off configuration drops the layout of corvane_ota, so the OTA was simulated as its edited schematic, and the run log of each target says so. The core stayed extracted. The wake-up bench then ran at ss_n40C_1v62 at PTAT 0, 8 and 15.
 
-The following results came from commit ea8b7ba. The wake-up figure is set by READY, which rises on a clock edge, so it moves in steps of 1 us.
+The following results came from commit c613a20 (run from commit 9d69247). The wake-up figure is set by READY, which rises on a clock edge, so it moves in steps of 1 us.
 
 .. list-table::
    :header-rows: 1
@@ -373,47 +363,47 @@ The following results came from commit ea8b7ba. The wake-up figure is set by REA
      - VREF peak
    * - 0.75 times
      - 0
-     - 15.00 us
-     - 4.76 us
-     - 0.4888 V
-     - 0.823 V
+     - 12.02 us
+     - 1.74 us
+     - 0.4858 V
+     - 0.542 V
    * - 0.75 times
      - 8
-     - 15.00 us
-     - 4.77 us
-     - 0.5122 V
-     - 0.827 V
+     - 12.02 us
+     - 1.74 us
+     - 0.5089 V
+     - 0.558 V
    * - 0.75 times
      - 15
-     - 15.00 us
-     - 4.77 us
-     - 0.5387 V
-     - 0.830 V
+     - 12.02 us
+     - 1.74 us
+     - 0.5351 V
+     - 0.581 V
    * - 1.25 times
      - 0
-     - 16.00 us
-     - 5.10 us
-     - 0.4886 V
-     - 0.819 V
+     - 12.02 us
+     - 1.66 us
+     - 0.4862 V
+     - 0.494 V
    * - 1.25 times
      - 8
-     - 16.00 us
-     - 5.10 us
-     - 0.5119 V
-     - 0.823 V
+     - 12.02 us
+     - 1.66 us
+     - 0.5093 V
+     - 0.515 V
    * - 1.25 times
      - 15
-     - 16.00 us
-     - 5.10 us
-     - 0.5385 V
-     - 0.827 V
+     - 12.02 us
+     - 1.66 us
+     - 0.5356 V
+     - 0.540 V
 
-Both met the 25 us of the wake-up row. For comparison, the unscaled circuit woke in 15.0 us with STARTED at 4.93 us at PTAT 0 in a `signoff sim` run of the same bench at the same corner. The larger second stage released later and the smaller one earlier. At 1.25 times, STARTED moved past a clock edge, so READY came 1 us later. Why the release moves this way was not examined.
+Both met the 25 us of the wake-up row, and READY rose on the same clock edge in every run. The smaller sink released later and left a higher VREF peak, up to 0.581 V at PTAT 15. The unscaled circuit was not run at this corner within this target.
 
 6. READY delay
 ==============
 
-The bench benches/count.sp is the wake-up bench with COUNT set by the parameter count_code. From READY rising to the end of the run, VREF must stay within 0.5% of its final value. The table gives the largest deviation in that time at COUNT 0 and 1, and the least COUNT from which every higher COUNT up to 8 stays in the band, on commit ff54417.
+The bench benches/count.sp is the wake-up bench with COUNT set by the parameter count_code. From READY rising to the end of the run, VREF must stay within 0.5% of its final value. The table gives the largest deviation in that time at COUNT 0 and 1, and the least COUNT from which every higher COUNT up to 8 stays in the band, on commit c613a20 (run from commit 9d69247).
 
 .. list-table::
    :header-rows: 1
@@ -425,60 +415,38 @@ The bench benches/count.sp is the wake-up bench with COUNT set by the parameter 
      - Least safe COUNT
    * - ss_n40C_1v62
      - 0
-     - 7.01%
-     - 6.15%
-     - 3
+     - 37.73%
+     - 33.11%
+     - 5
    * - ss_n40C_1v62
      - 8
-     - 10.17%
-     - 4.53%
-     - 3
+     - 40.53%
+     - 36.15%
+     - 5
    * - ss_n40C_1v62
      - 15
-     - 16.09%
-     - 2.72%
-     - 3
+     - 43.38%
+     - 38.95%
+     - 5
    * - ff_125C_1v98
      - 0
-     - 10.46%
-     - 2.28%
-     - 2
+     - 46.23%
+     - 46.23%
+     - 7
    * - ff_125C_1v98
      - 8
-     - 7.14%
-     - 2.14%
-     - 2
+     - 50.47%
+     - 50.46%
+     - 7
    * - ff_125C_1v98
      - 15
-     - 4.32%
-     - 1.89%
-     - 2
+     - 54.59%
+     - 54.59%
+     - 7
 
-Neither COUNT 0 nor COUNT 1 is safe at either corner. At ss, COUNT 2 left VREF 0.97% to 1.17% away from its final value, and COUNT 3 left at most 0.36% (PTAT 0). The least safe COUNT is 3 at ss and -40 C on this circuit, and the default of 8 keeps 5 us of margin there. The typical corner and the crossing corners were not run.
+The least safe COUNT is 5 at ss and -40 C and 7 at ff and 125 C on this circuit, against 3 and 2 on the circuit of commit 6be9353. At ss, COUNT 4 left VREF 1.61% to 1.83% away from its final value and COUNT 5 at most 0.44% (PTAT 0). At ff, COUNT 6 left 0.69% to 1.14% and COUNT 7 at most 0.24% (PTAT 15). The default of 8 keeps only 1 us of margin at ff and 125 C, and at the crossing corner ff_125C_1v98_rhigh it was not enough (section 3). The typical corner and the other crossing corners were not run.
 
 7. Mismatch, 300 samples
 ========================
 
-`make mismatch300` woke 300 mismatch samples from power-down at each corner on commit ea8b7ba, and every sample started. The following table gives the sigma of VREF before trim, which equals that recorded for commit f5167b9 (Corvane, section 3), and the sigma and range of the tap offset.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VREF sigma
-     - Tap offset sigma
-     - Tap offset range
-   * - tt_027C_1v80
-     - 3.71 mV
-     - 0.476 mV
-     - -1.90 to +0.91 mV
-   * - ss_n40C_1v62
-     - 3.86 mV
-     - 0.442 mV
-     - -1.59 to +0.97 mV
-   * - ff_125C_1v98
-     - 3.55 mV
-     - 0.496 mV
-     - -2.47 to +0.47 mV
-
-The tap offset sigma of 300 samples is about a fifth larger than that of 30 samples. The ranges lean towards negative values, which points to a systematic offset of the OTA, and the forced offsets of section 2 add to it.
+`make mismatch300` was not run on this commit (section 1). The only mismatch figures of this circuit are those of the 30 samples per corner of section 2, and the contribution of each source to the spread is not built.
