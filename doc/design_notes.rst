@@ -90,6 +90,9 @@ The OTA was reworked so that its output is referred to VDD. Each failure below w
    * - VREF peaks above 0.75 V in two start-up cases (startup bench, CI run of commit cada979): 0.77 to 0.92 V after the 3 us PD pulse at -40 C, 0.81 and 0.90 V at tt and ff after the dip to 1.0 V at 125 C
      - In the dip STARTED falls, so the VG sink and the boost into S1 return while the output device has no headroom, and VG is left near ground. When VDD comes back the mirrors see nearly all of it across VSG until the OTA, slewing at about 3 uA into 14.6 pF, lifts VG again. The PD-pulse case was read only as VREF, STARTED and READY waveforms, and its cause was not analysed further.
      - Not fixed. READY is low while either peak lasts, and the startup row is met in every case. One attempt is recorded: a VG sink of 4 uA in place of 8 uA raised the peaks to 1.17 V (ff, -40 C), 0.95 V (ff, 125 C) and 0.86 V (tt, 125 C) in `signoff sim` startup runs on a copy of commit c613a20.
+   * - STARTED falls for about 0.14 us, 1.2 us after it first rises (copy of the wake-up deck at tt, PTAT 8, every block as schematic, commit 98e71cf)
+     - After the release VREF sags while the first stage settles, and the sensing current dips under the lower threshold of the detector.
+     - Not fixed. The sequencer restarts its count, so READY comes one or two clock cycles later and is never early. The wake-up row is met at 14.0 us.
    * - Line regulation read 0.141 mV, which signoff took for a unit error (trim bench, tt)
      - The new OTA rejects the supply by about 60 dB at low frequency.
      - The trim bench lists line_mv under as_printed.

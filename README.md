@@ -45,50 +45,53 @@ READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/corvane.toml` as run by `.ci/run` on a clean clone of commit cada979 on 2026-12-23, with the core and the OTA extracted and the start-up block and power-down stage as schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search. Rows that follow the bias current run at PTAT codes 0, 8 and 15 and keep the worst.
+The figures below come from `signoff run signoff/corvane.toml` as run by `.ci/run` on a clean clone of commit 98e71cf on 2026-12-23, with the core and the OTA extracted and the start-up block and power-down stage as schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search. Rows that follow the bias current run at PTAT codes 0, 8 and 15 and keep the worst. signoff's own row lines say "on the schematic" for every row of this configuration, because two of its four cells are schematic.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| TC after trim, box method | at most 100 ppm/C | 48.3 ppm/C | ff | met |
-| Line regulation, 1.62 to 1.98 V | at most 8 mV | 0.60 mV | ss | met |
-| VREF mismatch sigma before trim | at most 5 mV | 3.86 mV | tt, 30 seeds | met |
-| Wake-up, COUNT = 8, 2 pF | at most 25 us | 12.0 us | every corner | met |
-| Supply current | at most 40 uA | 34.9 uA | tt, PTAT 15 | met |
-| Power-down current | at most 0.5 uA | 0.19 uA | ff, PTAT 0, entered from running | met |
-| OTA loop phase margin | at least 50 deg | 56.1 deg | ss, PTAT 0 | met |
-| VREF before trim, typical | 0.495 to 0.505 V | 0.4992 V | tt | met |
-| VREF before trim, every corner | 0.45 to 0.55 V | 0.5091 V | ss | met |
-| Start-up, hot and cold | at most 20 us | 13.1 us | ss, 125 C, fast ramp | met |
-| Supply rejection, least from 10 Hz to 10 MHz (project row) | at least 0 dB | 8.8 dB | ss, PTAT 15 | met |
-| TC, stretch | at most 50 ppm/C | 48.3 ppm/C | ff | met |
+| TC after trim, box method | at most 100 ppm/C | 36.3 ppm/C | ss | met |
+| Line regulation, 1.62 to 1.98 V | at most 8 mV | 0.54 mV | ss | met |
+| VREF mismatch sigma before trim | at most 5 mV | 4.34 mV | tt, 30 seeds | met |
+| Wake-up, COUNT = 8, 2 pF | at most 25 us | 14.0 us | tt and ff | met |
+| Supply current | at most 40 uA | 35.8 uA | tt, PTAT 15 | met |
+| Power-down current | at most 0.5 uA | 0.24 uA | ff, PTAT 0, entered from running | met |
+| OTA loop phase margin | at least 50 deg | 66.1 deg | ss, PTAT 0 | met |
+| VREF before trim, typical | 0.495 to 0.505 V | 0.4990 V | tt | met |
+| VREF before trim, every corner | 0.45 to 0.55 V | 0.5089 V | ss | met |
+| Start-up, hot and cold | at most 20 us | 12.7 us | ss, -40 C, fast ramp | met |
+| Supply rejection, least from 10 Hz to 10 MHz (project row) | at least 0 dB | 10.5 dB | ss, PTAT 15 | met |
+| Wiring capacitance on TAPA or TAPB, extracted (project row) | at most 0.5 pF | 0.149 pF | TAPB | met |
+| TC, stretch | at most 50 ppm/C | 36.3 ppm/C | ss | met |
 | Output noise, 10 Hz to 100 kHz, stretch | at most 100 uVrms | 139 uVrms | ff | missed |
 
-The project row on the extracted wiring of the taps (at most 0.5 pF each) came after that run. A `signoff sim signoff/corvane.toml wiring` run on commit c613a20 read 0.144 pF on TAPA, 0.149 pF on TAPB and 0.197 pF on the VG line, core and OTA together. The noise row reads 129 uVrms at tt and 122 uVrms at ss, and its three recorded attempts are in the design notes. It is listed in signoff/pending.
+The noise row reads 130 uVrms at tt and 124 uVrms at ss, and its three recorded attempts are in the design notes. It is listed in signoff/pending. The same run notes that the operating points of the loop, PSRR and power-down benches converged only through ngspice's transient fallback. The margins and rejection it gives agree within a few degrees and dB with `signoff sim` runs of the same benches made during the design. The wiring bench read 0.145 pF on TAPA, 0.149 pF on TAPB and 0.200 pF on the VG line, core and OTA together.
 
 The trim search of the same run chose these codes.
 
 | Corner | PTAT code | Output code | VREF at 20 C |
 |---|---|---|---|
-| tt | 9 | 4 | 0.5034 V |
-| ss | 10 | 2 | 0.4956 V |
-| ff | 8 | 5 | 0.5029 V |
+| tt | 9 | 4 | 0.5032 V |
+| ss | 10 | 3 | 0.5045 V |
+| ff | 8 | 5 | 0.5027 V |
 
 The PSRR bench of the same run prints the rejection at VREF with the 2 pF load, at PTAT 8. The crossover is that of the loop gain taken in the same deck.
 
 | Corner | 1 kHz | 100 kHz | 1 MHz | At the crossover | Least, 10 Hz to 10 MHz | Crossover |
 |---|---|---|---|---|---|---|
-| tt | 57.4 dB | 17.7 dB | 24.8 dB | 13.4 dB | 10.8 dB | 167 kHz |
-| ss | 48.8 dB | 16.3 dB | 23.2 dB | 11.4 dB | 8.9 dB | 173 kHz |
-| ff | 58.6 dB | 18.6 dB | 25.6 dB | 14.7 dB | 12.0 dB | 161 kHz |
+| tt | 56.8 dB | 17.9 dB | 23.6 dB | 14.5 dB | 12.3 dB | 161 kHz |
+| ss | 46.3 dB | 16.3 dB | 21.8 dB | 12.7 dB | 10.6 dB | 163 kHz |
+| ff | 58.5 dB | 19.0 dB | 24.3 dB | 15.6 dB | 13.3 dB | 158 kHz |
 
-The wake-up bench of the same run prints, from PD falling, the STARTED time (1.23 us at ff, 1.48 us at tt, 1.74 us at ss), VREF at the STARTED edge over its final value (0.50 to 0.60 at ff, 0.58 to 0.65 at tt, 0.61 to 0.67 at ss over PTAT 0, 8 and 15), the VREF peak (at most 0.547 V) and the OTA tail margin (0.18 V at ss, -40 C and PTAT 15). In the start-up bench of the same run READY never rose while VDD was in range and VREF was outside 0.5% of its final value, in any case at any corner. The VREF peak stays below 0.75 V except in two cases. After the 3 us PD pulse at -40 C it reaches 0.92 V at ff, 0.86 V at tt and 0.77 V at ss, and after the dip to 1.0 V at 125 C it reaches 0.90 V at ff and 0.81 V at tt. In both cases STARTED falls or PD is high, so READY is low while the peak lasts. The design notes give the cause.
+The wake-up bench of the same run prints, from PD falling, the STARTED time (1.24 us at ff, 1.51 us at tt, 1.79 us at ss), VREF at the STARTED edge over its final value (0.51 to 0.60 at ff, 0.59 to 0.67 at tt, 0.62 to 0.68 at ss over PTAT 0, 8 and 15), the VREF peak (at most 0.541 V) and the OTA tail margin (0.19 V at ss, -40 C and PTAT 15). VREF settles 6.4 to 7.8 us after PD. READY rises 13 to 14 us after PD, one or two clock cycles later than the first STARTED edge and the count give, because STARTED falls once more. In a copy of the wake-up deck at tt and PTAT 8 with every block as schematic, STARTED rose at 1.46 us after PD, fell 1.2 us later for 0.14 us while VREF sagged after the release, and rose again, so the count started over. READY always follows the last rise of STARTED.
+
+In the start-up bench of the same run READY never rose while VDD was in range and VREF was outside 0.5% of its final value, in any case at any corner. The VREF peak stays below 0.75 V except in two cases. After the 3 us PD pulse at -40 C it reaches 1.08 V at ff, 0.97 V at tt and 0.82 V at ss, and after the dip to 1.0 V at 125 C it reaches 0.84 V at ff and 0.81 V at tt. In both cases STARTED falls or PD is high, so READY is low while the peak lasts. The design notes give what is known of the cause.
 
 The drawn blocks each pass their own configuration of kind analog in the same CI run (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and their block rows).
 
 | Block | Size | Area | Block rows |
 |---|---|---|---|
 | corvane_core | 223.3 by 191.7 um | 42 808 um2 | VREF of the core alone where TAPA equals TAPB (limit 0.45 to 0.55 V), 0.497 to 0.510 V. Centroid offsets of MN1 against MN2 and between the mirror branches (limit 0.5 um), 0 um as placed |
-| corvane_ota | 151.3 by 278.3 um | 42 100 um2 | open-loop DC gain into 13 pF (limit at least 60 dB), 99.4 to 100.9 dB |
+| corvane_ota | 152.1 by 280.6 um | 42 664 um2 | open-loop DC gain into 13 pF (limit at least 60 dB), 98.3 to 100.5 dB |
 
 The pictures doc/corvane_core.png and doc/corvane_ota.png were generated by layout/picture.py from the GDS that `make layout` writes.
 
@@ -130,4 +133,4 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 
 The long runs write their logs and a summary under build/runs, and edit copies of the project under build/cases alone. They name devices inside the OTA through the Makefile variables OTA_INPUT and SECOND_STAGE alone.
 
-`.ci/run` took 904 s on this machine (8 cores, otherwise idle) for commit cada979, of which the specification check of signoff/corvane.toml took 829 s.
+`.ci/run` took 1774 s on this machine (8 cores) for commit 98e71cf, of which the specification check of signoff/corvane.toml took 1671 s. Its six start-up runs took 15 to 17 minutes each, against the 20 minutes the configuration allows a run, and another worker's long runs shared the machine for the first quarter of an hour.
