@@ -87,7 +87,7 @@ The OTA was reworked so that its output is referred to VDD. Each failure below w
    * - VREF peaked at 1.02 V after the dip to 1.0 V and READY rose 8 us early (startup bench, ss at 125 C)
      - Each sink carried 2.5 uA against a 4 uA tail. Driven hard, one side of the fold ran dry and the pair's overflow went to the other side, so S1 slewed at only 1 uA through the Miller capacitor, and VG took 13 us to come back up from ground.
      - Sinks of 3.5 uA, so that each carries nearly the whole tail, and a pMOS load of 1.5 uA. In a dip run at ss and 125 C the peak fell to 0.73 V and VREF settled 4 us after VDD returned.
-   * - VREF peaks above 0.75 V in two start-up cases (startup bench, CI run of commit cada979): 0.77 to 0.92 V after the 3 us PD pulse at -40 C, 0.81 and 0.90 V at tt and ff after the dip to 1.0 V at 125 C
+   * - VREF peaks above 0.75 V in two start-up cases (startup bench, CI run of commit cada979: 0.77 to 0.92 V after the 3 us PD pulse at -40 C, 0.81 and 0.90 V at tt and ff after the dip to 1.0 V at 125 C; CI run of commit 98e71cf: 0.82 to 1.08 V and 0.81 and 0.84 V)
      - In the dip STARTED falls, so the VG sink and the boost into S1 return while the output device has no headroom, and VG is left near ground. When VDD comes back the mirrors see nearly all of it across VSG until the OTA, slewing at about 3 uA into 14.6 pF, lifts VG again. The PD-pulse case was read only as VREF, STARTED and READY waveforms, and its cause was not analysed further.
      - Not fixed. READY is low while either peak lasts, and the startup row is met in every case. One attempt is recorded: a VG sink of 4 uA in place of 8 uA raised the peaks to 1.17 V (ff, -40 C), 0.95 V (ff, 125 C) and 0.86 V (tt, 125 C) in `signoff sim` startup runs on a copy of commit c613a20.
    * - STARTED falls for about 0.14 us, 1.2 us after it first rises (copy of the wake-up deck at tt, PTAT 8, every block as schematic, commit 98e71cf)
