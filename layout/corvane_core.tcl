@@ -324,33 +324,12 @@ dict for {channel pairs} $channel_nets {
         }
         lappend spans [list $low $high $net]
     }
-    set ends {}
-    foreach span [lsort -real -index 0 $spans] {
-        lassign $span low high net
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.5 > $low} {
-            incr track
-        }
-        if {$track == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $track $high
-        }
-        dict set track_of $channel $net [list $track $low $high]
-    }
-    dict set track_count $channel [llength $ends]
+    lassign [pack_tracks $spans] tracks count
+    dict set track_of $channel $tracks
+    dict set track_count $channel $count
 }
 
-# row heights
-set y 0.0
-for {set row 0} {$row < $row_count} {incr row} {
-    set y [expr {$y + [channel_height "$row bottom"]}]
-    set row_bottom($row) $y
-    set y [expr {$y + $row_height($row)}]
-    set row_top($row) $y
-    set y [expr {$y + [channel_height "$row top"] + $row_space}]
-}
-set top_edge [expr {$y + 1.0}]
+set top_edge [stack_rows $row_count]
 
 # ------------------------------------------------------------------------------
 # Drawing

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval cases {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -48,15 +49,7 @@ proc cases::copy_tree {root target {extras {}}} {
 }
 
 proc cases::read_file {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no readable file \"$path\""
-    }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    measure::read_text $path cases
 }
 
 proc cases::write_file {path text} {

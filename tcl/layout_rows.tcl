@@ -65,3 +65,40 @@ proc track_y {channel track} {
     }
     expr {$row_bottom($row) - $offset}
 }
+
+# Channel tracks, first fit from the left. Each span is {low high net}, and
+# two spans share a track with 0.5 um between them. Returns a dict of net to
+# {track low high}, and the track count.
+proc pack_tracks {spans} {
+    set ends {}
+    set tracks [dict create]
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span low high net
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.5 > $low} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $track $high
+        }
+        dict set tracks $net [list $track $low $high]
+    }
+    return [list $tracks [llength $ends]]
+}
+
+# Row heights, bottom up, with each row's channels below and above it. Sets
+# row_bottom and row_top and returns the top edge of the cell.
+proc stack_rows {row_count} {
+    global row_bottom row_top row_height row_space
+    set y 0.0
+    for {set row 0} {$row < $row_count} {incr row} {
+        set y [expr {$y + [channel_height "$row bottom"]}]
+        set row_bottom($row) $y
+        set y [expr {$y + $row_height($row)}]
+        set row_top($row) $y
+        set y [expr {$y + [channel_height "$row top"] + $row_space}]
+    }
+    return [expr {$y + 1.0}]
+}
