@@ -120,7 +120,7 @@ The noise stretch row was given three recorded attempts. Each figure is the nois
      - 36 to 38 degrees
    * - 3
      - Folded cascode, 2 uA a side, sinks of three L = 20 devices in series, pMOS load of 0.5 uA (later 1.5 uA with 3.5 uA sinks, for the slew)
-     - 124 uVrms, and 129 uVrms (122 at ss, 139 at ff) in its final form in the CI run of commit cada979
-     - 56 degrees or more at every corner in that run
+     - 124 uVrms, and 130 uVrms (124 at ss, 139 at ff) in its final form in the CI run of commit 98e71cf
+     - 66 degrees or more at every corner in that run
 
-Attempt 3 is kept, because it holds every binding row with the most margin. In a `signoff sim` noise run at tt on commit 6df81bd (core extracted, OTA schematic, load of 0.5 uA), the input pair gives 48 uVrms, the NB bias diode 28 uVrms through the second-stage sink, the pMOS load 30 uVrms, the sinks about 45 uVrms and the core mirrors and pair most of the rest. The stretch row stays missed at 122 to 139 uVrms, and it is listed in signoff/pending. The levers left are a longer NB diode and second-stage sink, which slowed the wake-up when tried because the start-up's VG sink shares that line, and more current in the input pair, which the supply row allows only in part (34.9 uA at PTAT 15 against 40 uA in the same run).
+Attempt 3 is kept, because it holds every binding row with the most margin. In a `signoff sim` noise run at tt on commit 6df81bd (core extracted, OTA schematic, load of 0.5 uA), the input pair gives 48 uVrms, the NB bias diode 28 uVrms through the second-stage sink, the pMOS load 30 uVrms, the sinks about 45 uVrms and the core mirrors and pair most of the rest. The stretch row stays missed at 124 to 139 uVrms, and it is listed in signoff/pending. The levers left are a longer NB diode and second-stage sink, which slowed the wake-up when tried because the start-up's VG sink shares that line, and more current in the input pair, which the supply row allows only in part (35.8 uA at PTAT 15 against 40 uA in the same run).

@@ -35,12 +35,12 @@ The plan was reviewed before design by working concrete cases through it, and a 
      - The mismatch budget missed MP1 against MP2 and the tap ratios, so the true sigma was 4.3 to 4.6 mV.
      - serious
      - Mirrors of 480 um2, MN units of 240 um2, input pair of 960 um2 each with wide unit resistors in its sources, degenerated OTA load.
-     - mismatch bench, 30 fixed seeds (3.34 mV at tt in the CI run of commit f5167b9); make mismatch300 (totals only, the contribution of each source comes later).
+     - mismatch bench, 30 fixed seeds (4.34 mV at tt in the CI run of commit 98e71cf); make mismatch300 (totals only, the contribution of each source comes later).
    * - F5
      - Trim switches with gates at VDD give line errors of 7 to 27 mV.
      - serious
      - R0 switches of 36 um at L 0.15 near 0.45 V (44 ohm at ss, -40 C and 1.62 V). The output trim is a tap select of nMOS pass devices that carry no DC current.
-     - trim bench (line worst over -40, 27 and 125 C). The trimlines run comes later.
+     - trim bench (line worst over -40, 27 and 125 C); make trimlines (at most 0.88 mV, Corvane long runs, section 8).
    * - F6
      - READY cleared only by PD stays high after a power-up with PD low or a brown-out.
      - serious
@@ -50,17 +50,17 @@ The plan was reviewed before design by working concrete cases through it, and a 
      - VG slews from VDD at 0.1 to 0.3 V/us, so READY comes late at ss and -40 C.
      - serious
      - Until release the start-up pushes about 4 uA into S1 and sinks about 8 uA from VG, beside the injection into TAPA. The OTA tail carries 4 uA.
-     - wakeup bench prints the STARTED time at PTAT 0, 8 and 15. The slowslew run comes later.
+     - wakeup bench prints the STARTED time at PTAT 0, 8 and 15; make slowslew and make fastslew (wake-up 13.0 and 14.0 us at ss, Corvane long runs, section 8).
    * - F8
      - COUNT = 0 raises READY while VREF is near half its final value.
      - serious
      - COUNT = 0 stays legal and the port table says so.
-     - the count run and the sequencer bench cases at COUNT 0, 1 and 15 come later.
+     - make count (least safe COUNT 3 at ss and -40 C, 1 at ff and 125 C, Corvane long runs, section 8); the sequencer bench cases at COUNT 0, 1 and 15 come with the sequencer bench.
    * - M1
      - The OTA tail has 0.04 to 0.09 V left at ss, -40 C and 1.62 V.
      - minor
      - Input pair in weak inversion with its n-well tied to the common source.
-     - wakeup bench prints tail_vsd_v (0.19 V at ss in the CI run of commit f5167b9). The crossings run comes later.
+     - wakeup bench prints tail_vsd_v (0.19 V at ss in the CI run of commit 98e71cf); make crossings (every row met, Corvane long runs, section 8).
    * - M2
      - The white noise floor was 72 to 86 uVrms against the 100 uVrms stretch row.
      - minor
@@ -69,8 +69,8 @@ The plan was reviewed before design by working concrete cases through it, and a 
    * - C1
      - Start-up can release in the core's dead zone, where a normal OTA offset turns the core off again.
      - serious
-     - The detector now trips on an nMOS threshold, which falls with temperature and process as the dead zone does, and no longer follows VDD. Release measured at 33% to 53% of the final current at PTAT 0, 8 and 15 at every corner.
-     - 300 mismatch samples woken from power-down at each corner, every one started (make mismatch300). The run with forced 3-sigma offsets of both signs is listed as startup_offset_cases in signoff/pending.
+     - The detector trips on an nMOS threshold, which falls with temperature and process as the dead zone does, and no longer follows VDD. The wakeup bench prints the release point, 0.51 to 0.68 of the final VREF in the CI run of commit 98e71cf.
+     - make startup_offsets with forced offsets of 1.446 mV of both signs at PTAT 0 and 15, ss at -40 C and ff at 125 C: every case started and READY was never early (Corvane long runs, section 8). make mismatch300 wakes 300 mismatch samples from power-down at each corner.
    * - C2
      - PD held high until a supervisor that itself needs VREF reports VDD good can release too early or never.
      - serious
@@ -79,8 +79,8 @@ The plan was reviewed before design by working concrete cases through it, and a 
    * - C3
      - Rows required on the extracted layout pass on schematics, and 1 pF more on the taps costs over 4 degrees.
      - serious
-     - An analog configuration for the drawn core and OTA, with trim and loop on the extracted netlists.
-     - comes with the layout (analog_extracted_rows in signoff/pending).
+     - The core and the OTA are drawn, each with a configuration of kind analog, and the models configuration simulates both extracted in every bench. The taps carry at most 0.5 pF of drawn wiring by a project row.
+     - signoff/corvane_core.toml and signoff/corvane_ota.toml; the tap_wiring row (0.149 pF) and every binding row on the extracted core and OTA in the CI run of commit 98e71cf.
 
 2. Findings on the first circuit and the layout plan
 ====================================================

@@ -4,7 +4,7 @@ Corvane long runs
 
 Corvane is a 0.5 V all-MOS current-mode bandgap reference on SKY130. The long runs check the macro at points that the sign-off configuration does not reach: forced OTA offsets at start-up, crossings of the process, resistor, temperature and supply corners, line regulation at the extreme trim codes, a scaled OTA second stage and the least safe READY delay. They are make targets outside CI. Each one writes its logs and a summary under build/runs, and edited copies of the project under build/cases, never in the product.
 
-The results below hold for the circuit of commit c613a20. In every run the core and the OTA were simulated extracted from their drawn layout (capacitance only) and the start-up and power-down blocks as schematics, except in the slew runs of section 5, where the OTA is its edited schematic.
+Sections 1 to 7 hold for the circuit of commit c613a20. The OTA was changed after those runs (a third Miller zero resistor unit, and the tail mirrored from the sink line with a larger start-up kick on that line), and section 8 gives the runs repeated on the circuit of commit 98e71cf, which is the circuit of this revision. In every run the core and the OTA were simulated extracted from their drawn layout (capacitance only) and the start-up and power-down blocks as schematics, except in the slew runs of section 5, where the OTA is its edited schematic.
 
 On commit c613a20 the start-up and slew targets stopped before their first simulation, because the case copy under build/cases held the sequencer but not the drawn layouts that the sign-off configuration names. Commit 9d69247 copies those layouts too and changes nothing else, so these targets and the count target were run from it. Its design, benches and signoff folders are those of commit c613a20.
 
@@ -450,3 +450,46 @@ The least safe COUNT is 5 at ss and -40 C and 7 at ff and 125 C on this circuit,
 ========================
 
 `make mismatch300` was not run on this commit (section 1). The only mismatch figures of this circuit are those of the 30 samples per corner of section 2, and the contribution of each source to the spread is not built.
+
+8. Runs on the circuit of commit 98e71cf
+========================================
+
+The targets below were run once more on 2026-12-23, from commits 05c180c to 91049ff, whose design, layout and benches folders hold the circuit of commit 98e71cf (the later commits change documents, the wake-up measure and the layout scripts' code, not the drawn cells). The core and the OTA were simulated extracted, except in the slew runs, where the OTA was its edited schematic. The wake-up bench of these runs takes its settling time from the last crossing of the 0.5% band on either side, which cured the unmeasured wake-up rows of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 15 15
+
+   * - Target
+     - Result
+     - JOBS
+     - Time
+   * - startup_offsets
+     - offset forced at 1.446 mV, the 3-sigma figure of section 2, given as OFFSET_MV. At ss and -40 C every case started and READY was never early, with the fast ramp settling by 12.78 to 13.28 us and a VREF peak of 0.817 to 0.830 V. At ff and 125 C every case started and READY was never early too, with the fast ramp settling by 8.18 to 8.98 us and a VREF peak of 0.752 to 0.939 V. The peaks come from the PD-pulse and dip cases, as without an offset.
+     - 8
+     - 25.7 min
+   * - crossings
+     - every row met at the six crossing corners. Wake-up 13.0 to 15.0 us, least phase margin 59.3 degrees (ss, -40 C, 1.62 V, low resistance, PTAT 0), power-down current at most 0.19 uA
+     - 4
+     - 4.8 min
+   * - trimlines
+     - line regulation 0.23 to 0.88 mV, the worst at ss, -40 C, PTAT 15 and output code 7
+     - 2
+     - 1.6 min
+   * - slowslew
+     - second-stage sink at 0.75 times: wake-up 13.0 us, STARTED at 1.76 us, VREF peak at most 0.547 V
+     - 3
+     - 0.4 min
+   * - fastslew
+     - second-stage sink at 1.25 times: wake-up 14.0 us, STARTED at 1.69 us, VREF peak at most 0.535 V
+     - 3
+     - 0.4 min
+   * - count
+     - least safe COUNT 3 at ss and -40 C (VREF 12.8 to 17.7% away at COUNT 1) and 1 at ff and 125 C (2.8 to 5.8% away at COUNT 0)
+     - 3
+     - 9.5 min
+   * - mismatch300
+     - stopped after 24 samples at tt: with the core and the OTA extracted a sample took about 15 s at JOBS 8, so the three corners needed about an hour, which did not fit. The last 30-sample sigma is 4.34 mV at tt (CI run of commit 98e71cf)
+     - 8
+     - not finished
+

@@ -41,7 +41,7 @@ The analog top level is the subcircuit corvane in design/corvane.spice, and the 
 | COUNT[3:0] | in | READY delay in clock cycles after the synchronised STARTED |
 | READY | out | VREF valid, low while PD is high or STARTED is low |
 
-READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT = 0 is legal, but VREF may then still be settling when READY rises. On the circuit of commit c613a20, with the core and the OTA extracted, the least COUNT that kept VREF within 0.5% of its final value from READY on was 5 at ss and -40 C and 7 at ff and 125 C (Corvane long runs, section 6). The typical corner was not run.
+READY rises on the third plus COUNT rising clock edge after STARTED rises. COUNT = 0 is legal, but VREF may then still be settling when READY rises. On the circuit of commit 98e71cf, with the core and the OTA extracted, the least COUNT that kept VREF within 0.5% of its final value from READY on was 3 at ss and -40 C and 1 at ff and 125 C (`make count`, Corvane long runs, section 8). The typical corner was not run.
 
 ## 3. Results
 
