@@ -133,4 +133,4 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 
 The long runs write their logs and a summary under build/runs, and edit copies of the project under build/cases alone. They name devices inside the OTA through the Makefile variables OTA_INPUT and SECOND_STAGE alone.
 
-`.ci/run` took 1774 s on this machine (8 cores) for commit 98e71cf, of which the specification check of signoff/corvane.toml took 1671 s. Its six start-up runs took 15 to 17 minutes each, against the 20 minutes the configuration allows a run, and another worker's long runs shared the machine for the first quarter of an hour.
+`.ci/run` took 1774 s on this machine (8 cores) for commit 98e71cf, of which the specification check of signoff/corvane.toml took 1671 s. Its six start-up runs took 15 to 17 minutes each, against the 20 minutes the configuration allows a run, and another worker's long runs shared the machine for the first quarter of an hour. On a clean clone of commit 6056a47, which holds the same circuit, `.ci/run` took 1300 s with the machine otherwise idle (1192 s for the specification check), and every figure of the results table came out the same.
