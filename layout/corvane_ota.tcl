@@ -315,22 +315,7 @@ set lower [lindex $pair_rows 0]
 set upper [lindex $pair_rows end]
 rect nwell $row_left($lower) $row_bottom($lower) $row_right($lower) $row_top($upper)
 
-# stubs and vias
-for {set row 0} {$row < $row_count} {incr row} {
-    foreach terminal $row_terminals($row) {
-        lassign $terminal side x y net
-        set channel "$row $side"
-        lassign [dict get $track_of $channel $net] track
-        set ty [track_y $channel $track]
-        set y [expr {$y + $row_bottom($row)}]
-        if {$side eq "top"} {
-            rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ty + $track_half}]
-        } else {
-            rect m1 [expr {$x - 0.13}] [expr {$ty - $track_half}] [expr {$x + 0.13}] $y
-        }
-        rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
-    }
-}
+draw_stubs $row_count
 
 # tracks, and the span of every spine
 dict for {channel nets} $track_of {

@@ -102,3 +102,23 @@ proc stack_rows {row_count} {
     }
     return [expr {$y + 1.0}]
 }
+
+# First-metal stubs from every terminal to its track, with the vias.
+proc draw_stubs {row_count} {
+    global row_terminals track_of row_bottom track_half
+    for {set row 0} {$row < $row_count} {incr row} {
+        foreach terminal $row_terminals($row) {
+            lassign $terminal side x y net
+            set channel "$row $side"
+            lassign [dict get $track_of $channel $net] track
+            set ty [track_y $channel $track]
+            set y [expr {$y + $row_bottom($row)}]
+            if {$side eq "top"} {
+                rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ty + $track_half}]
+            } else {
+                rect m1 [expr {$x - 0.13}] [expr {$ty - $track_half}] [expr {$x + 0.13}] $y
+            }
+            rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+        }
+    }
+}
