@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# model.tcl -- fit the real-number model and compare it
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl points.tcl]
+source [file join [file dirname [info script]] .. tcl model_fit.tcl]
+
+set root    [pwd]
+set folder  $env(SIGNOFF_DIR)
+set supply  $env(SIGNOFF_VDD)
+
+set fit_temps   {-40 45 125}
+set line_temp   27
+set temps       {-40 -20 0 20 40 60 85 105 125}
+set target      0.5
+
+points::prepare $folder
+
+# ------------------------------------------------------------------------------
+# Fit points
+# ------------------------------------------------------------------------------
+# Codes 0 and 15 at each fit temperature give the CTAT and PTAT terms apart.
+# Code 8 at three supplies gives the line term.
+set fit_points {}
+foreach temp $fit_temps {
+    foreach ptat {0 15} {
+        lappend fit_points [list $ptat 4 $supply $temp]
+    }
+}
+set line_supplies [lsort -real -unique [list 1.62 $supply 1.98]]
+foreach vdd $line_supplies {
+    lappend fit_points [list 8 4 $vdd $line_temp]
+}
+set fit_vrefs [points::simulate model fit $fit_points $folder]
+
+set low {}
+set high {}
+foreach temp $fit_temps {
+    lappend low  [lindex $fit_vrefs [lsearch -exact $fit_points [list 0 4 $supply $temp]]]
+    lappend high [lindex $fit_vrefs [lsearch -exact $fit_points [list 15 4 $supply $temp]]]
+}
+set line_vrefs {}
+foreach vdd $line_supplies {
+    lappend line_vrefs [lindex $fit_vrefs [lsearch -exact $fit_points [list 8 4 $vdd $line_temp]]]
+}
+set parameters [model_fit::fit $fit_temps $low $high $line_supplies $line_vrefs $supply]
+
+# ------------------------------------------------------------------------------
+# Model runs in Icarus
+# ------------------------------------------------------------------------------
+set simulator [file join $folder model_points.vvp]
+set command [list iverilog -g2012 -s model_points -o $simulator]
+dict for {name value} $parameters {
+    lappend command -Pmodel_points.$name=$value
+}
+lappend command [file join $root model corvane_model.sv] [file join $root benches model_points.sv]
+if {[catch {exec {*}$command 2>@1} message]} {
+    error "model: iverilog failed: $message"
+}
+
+proc run_model {name points} {
+    global folder simulator
+    set path [file join $folder $name.txt]
+    set channel [open $path w]
+    foreach point $points {
+        puts $channel [join $point " "]
+    }
+    close $channel
+    if {[catch {exec vvp -n $simulator +points=$path 2>@1} text]} {
+        error "model: the model run $name failed: $text"
+    }
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $text
+    close $channel
+    return [model_fit::read_points $text [llength $points] "model: $name"]
+}
+
+# ------------------------------------------------------------------------------
+# Best codes from the model
+# ------------------------------------------------------------------------------
+set codes {}
+set points {}
+for {set code 0} {$code < 16} {incr code} {
+    lappend codes $code
+    foreach temp $temps {
+        lappend points [list $code 4 $supply $temp]
+    }
+}
+set vrefs [run_model search $points]
+set tcs {}
+foreach code $codes {
+    set first [expr {$code * [llength $temps]}]
+    lappend tcs [measure::box_tc $temps [lrange $vrefs $first [expr {$first + [llength $temps] - 1}]] 20]
+}
+set ptat [measure::best_code $codes $tcs]
+
+set outputs {0 1 2 3 4 5 6 7}
+set points [lmap trim $outputs {list $ptat $trim $supply 20}]
+set trim [measure::nearest_code $outputs [run_model output $points] $target]
+
+# ------------------------------------------------------------------------------
+# Comparison on points the fit did not use
+# ------------------------------------------------------------------------------
+set points {}
+foreach temp $temps {
+    lappend points [list $ptat $trim $supply $temp]
+}
+foreach code {0 15} {
+    foreach temp $temps {
+        if {$temp ni $fit_temps} {
+            lappend points [list $code 4 $supply $temp]
+        }
+    }
+}
+set transistors [points::simulate model compare $points $folder]
+set model [run_model compare $points]
+
+set errors [lmap measured $transistors modelled $model {expr {1000.0 * abs($modelled - $measured)}}]
+set channel [open [file join $folder comparison.txt] w]
+puts $channel "# ptat trim vdd temp transistors model error_mv"
+foreach point $points measured $transistors modelled $model error $errors {
+    puts $channel "$point $measured $modelled [format %.3f $error]"
+}
+close $channel
+# ------------------------------------------------------------------------------
+# Wake-up of the transistors for the model's start-up
+# ------------------------------------------------------------------------------
+# PD falls at 2 us and rises again at 40 us, code 8 and 4, 2 pF load.
+set deck [file join $folder wakeup.sp]
+set channel [open $deck w]
+puts $channel [join [list \
+    "Corvane wake-up for the real-number model" \
+    ".include $env(SIGNOFF_HEADER)" \
+    ".include $env(SIGNOFF_NETLIST)" \
+    ".include [file join $root design corvane.spice]" \
+    ".include [file join $root benches include logic_driver.spice]" \
+    ".include [file join $root benches include trim_pins.spice]" \
+    "" \
+    "VDD  vdd  0 $supply" \
+    "VDIG vdig 0 $supply" \
+    "VPD  pd_source 0 pwl(0 $supply 2u $supply 2.005u 0 40u 0 40.005u $supply)" \
+    "XDPD pd_source pd vdig 0 logic_driver" \
+    "XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat=8 trim=4" \
+    "XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane" \
+    "CL   vref 0 2p" \
+    "" \
+    ".control" \
+    "tran 20n 42u 0 20n" \
+    "meas tran t_pd when v(pd)=[expr {$supply / 2}] fall=1" \
+    "meas tran t_started when v(started)=[expr {$supply / 2}] rise=1" \
+    "meas tran t_off when v(pd)=[expr {$supply / 2}] rise=1" \
+    "meas tran vref_final find v(vref) at=39.9u" \
+    "let outside = abs(v(vref) - vref_final) - 0.005*vref_final" \
+    "meas tran t_settle when outside=0 cross=last from=2u to=39.9u" \
+    "meas tran vref_started find v(vref) at=\$&t_started" \
+    "meas tran t_half when v(vref)=\$&vref_final/2 fall=1 from=40u" \
+    "echo \"wake \$&t_pd \$&t_started \$&t_settle \$&vref_started \$&vref_final \$&t_off \$&t_half\"" \
+    ".endc" \
+    ".end"] \n]
+close $channel
+
+set log [file join $folder wakeup.log]
+cd $folder
+set failed [catch {exec ngspice -b $deck > $log 2> [file join $folder wakeup.err]} message]
+cd $root
+if {$failed} {
+    error "model: ngspice failed on the wake-up: $message"
+}
+set text [measure::read_text $log model][measure::read_text [file join $folder wakeup.err] model]
+if {[regexp -line {^.*(Error|error:).*$} $text error_line]} {
+    error "model: ngspice reported on the wake-up: $error_line"
+}
+if {![regexp -line {^wake (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text - \
+        t_pd t_started t_settle vref_started vref_final t_off t_half]} {
+    error "model: the wake-up printed no result line"
+}
+foreach name {t_pd t_started t_settle vref_started vref_final t_off t_half} {
+    set $name [measure::check_number [set $name] "model: wake-up $name"]
+}
+if {$t_started <= $t_pd || $t_half <= $t_off} {
+    error "model: the wake-up events are out of order ($t_pd, $t_started, $t_off, $t_half s)"
+}
+set started_us   [expr {1e6 * ($t_started - $t_pd)}]
+set release      [expr {$vref_started / $vref_final}]
+set settle_us    [expr {1e6 * max(0.0, $t_settle - $t_started)}]
+set discharge_ns [expr {1e9 * ($t_half - $t_off) / log(2.0)}]
+
+set parameter_file [open [file join $folder parameters.txt] w]
+dict for {name value} $parameters {
+    puts $parameter_file "$name $value"
+}
+puts $parameter_file "STARTED_US $started_us"
+puts $parameter_file "RELEASE $release"
+puts $parameter_file "SETTLE_US $settle_us"
+puts $parameter_file "DISCHARGE_NS $discharge_ns"
+close $parameter_file
+
+puts [format "ptat_code = %d" $ptat]
+puts [format "trim_code = %d" $trim]
+dict for {name value} $parameters {
+    puts [format "%s = %.6g" [string tolower $name] $value]
+}
+puts [format "started_us = %.3f" $started_us]
+puts [format "release_fraction = %.3f" $release]
+puts [format "settle_us = %.3f" $settle_us]
+puts [format "discharge_ns = %.1f" $discharge_ns]
+puts [format "error_mv = %.3f" [measure::worst $errors]]

@@ -1,0 +1,127 @@
+// -----------------------------------------------------------------------------
+// corvane_model.sv -- real-number model of the Corvane reference
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// VREF = R2(TRIM) * (VGS(T) / R1 + n(T) VT ln 8 / R0(PTAT)) * (1 + LINE (VDD - VDD_FIT))
+//
+// Resistances are in units of one res_high_po segment, so the resistor TC and
+// its corner spread cancel. VGS is the diode voltage of MN1 at its operating
+// current. VGS and n are parabolas about 27 C, because the slope factor of the
+// weak-inversion pair falls with temperature and bends the PTAT term. The defaults are the fit of the extracted core and OTA at tt, 27 C
+// and 1.8 V; the model testbench fits them again at its own corner.
+
+module corvane_model #(
+    // static fit
+    parameter real VGS_27      = 0.5800,     // V at 27 C
+    parameter real VGS_SLOPE   = -1.20e-3,   // V/K
+    parameter real VGS_CURVE   = 0.0,        // V/K^2
+    parameter real SLOPE_N     = 1.30,
+    parameter real N_SLOPE     = 0.0,        // relative change of n, 1/K
+    parameter real N_CURVE     = 0.0,        // 1/K^2
+    parameter real LINE        = 0.0,        // 1/V
+    parameter real VDD_FIT     = 1.80,       // V
+
+    // start-up and power-down
+    parameter real STARTED_US  = 4.0,        // PD falling to STARTED
+    parameter real RELEASE     = 0.80,       // VREF / final at STARTED
+    parameter real SETTLE_US   = 3.0,        // STARTED to within 0.5%
+    parameter real DISCHARGE_NS = 50.0,      // time constant with PD high
+    parameter real VDD_RUN     = 1.30,       // brown-out release_level
+    parameter real STEP_NS     = 10.0
+) (
+    input  real        VDD,
+    input  real        TEMP,
+    input  logic       PD,
+    input  logic [3:0] PTAT,
+    input  logic [2:0] TRIM,
+    output real        VREF,
+    output logic       STARTED
+);
+
+    // -------------------------------------------------------------------------
+    // Constants and trim tables
+    // -------------------------------------------------------------------------
+    localparam real K_OVER_Q = 8.617333e-5;  // V/K
+    localparam real LN8      = 2.0794415;
+    localparam real R1       = 21.0;
+
+    // R0: 5.5 units, then 8/8, 4/8, 2/8 and 1/8 of a unit shorted by PTAT[3:0]
+    function automatic real r0_units(input logic [3:0] code);
+        r0_units = 5.5 + (15 - code) / 8.0;
+    endfunction
+
+    // R2 tap: 13 1/8 units, then a quarter unit a code
+    function automatic real r2_units(input logic [2:0] code);
+        r2_units = 13.125 + 0.25 * code;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Settled output
+    // -------------------------------------------------------------------------
+    function automatic real vgs(input real temp);
+        real delta;
+        delta = temp - 27.0;
+        vgs = VGS_27 + VGS_SLOPE * delta + VGS_CURVE * delta * delta;
+    endfunction
+
+    function automatic real slope_factor(input real temp);
+        real delta;
+        delta = temp - 27.0;
+        slope_factor = SLOPE_N * (1.0 + N_SLOPE * delta + N_CURVE * delta * delta);
+    endfunction
+
+    function automatic real settled(input real vdd, input real temp,
+                                    input logic [3:0] ptat, input logic [2:0] trim);
+        real kelvin, thermal, ctat, ptat_term;
+        kelvin    = temp + 273.15;
+        thermal   = K_OVER_Q * kelvin;
+        ctat      = vgs(temp) / R1;
+        ptat_term = slope_factor(temp) * thermal * LN8 / r0_units(ptat);
+        settled   = r2_units(trim) * (ctat + ptat_term) * (1.0 + LINE * (vdd - VDD_FIT));
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Start-up and discharge
+    // -------------------------------------------------------------------------
+    // VREF follows its settled value through one pole before STARTED and
+    // another after, placed so that it reaches RELEASE at STARTED_US and the
+    // 0.5% band SETTLE_US later. PD or a brown-out clears STARTED and restarts
+    // the count, and PD discharges VREF.
+    real  final_value;
+    real  release_level;
+    real  rise_ns;
+    real  settle_ns;
+    real  running_ns;
+    logic running;
+
+    initial begin
+        VREF       = 0.0;
+        STARTED    = 1'b0;
+        running_ns = 0.0;
+        release_level    = (RELEASE < 0.99) ? RELEASE : 0.99;
+        rise_ns    = 1000.0 * STARTED_US / $ln(1.0 / (1.0 - release_level));
+        settle_ns  = 1000.0 * SETTLE_US / $ln((1.0 - release_level) / 0.005);
+    end
+
+    assign running = (PD === 1'b0) && (VDD >= VDD_RUN);
+
+    always begin
+        #(STEP_NS);
+        final_value = settled(VDD, TEMP, PTAT, TRIM);
+
+        if (!running) begin
+            running_ns = 0.0;
+            STARTED    = 1'b0;
+            VREF       = VREF * $exp(-STEP_NS / DISCHARGE_NS);
+        end else begin
+            running_ns = running_ns + STEP_NS;
+            if (running_ns >= 1000.0 * STARTED_US)
+                STARTED = 1'b1;
+            VREF = final_value + (VREF - final_value)
+                 * $exp(-STEP_NS / (STARTED ? settle_ns : rise_ns));
+        end
+    end
+
+endmodule
