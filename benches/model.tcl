@@ -126,7 +126,9 @@ close $channel
 # ------------------------------------------------------------------------------
 # Wake-up of the transistors for the model's start-up
 # ------------------------------------------------------------------------------
-# PD falls at 2 us and rises again at 40 us, code 8 and 4, 2 pF load.
+# PD falls at 2 us and rises again at 40 us, code 8 and 4, 2 pF load. STARTED
+# can fall once shortly after its first rise, and the sequencer counts from its
+# last rise, so the model's STARTED is placed there.
 set deck [file join $folder wakeup.sp]
 set channel [open $deck w]
 puts $channel [join [list \
@@ -148,14 +150,15 @@ puts $channel [join [list \
     ".control" \
     "tran 20n 42u 0 20n" \
     "meas tran t_pd when v(pd)=[expr {$supply / 2}] fall=1" \
-    "meas tran t_started when v(started)=[expr {$supply / 2}] rise=1" \
+    "meas tran t_first when v(started)=[expr {$supply / 2}] rise=1" \
+    "meas tran t_started when v(started)=[expr {$supply / 2}] rise=last from=2u to=39.9u" \
     "meas tran t_off when v(pd)=[expr {$supply / 2}] rise=1" \
     "meas tran vref_final find v(vref) at=39.9u" \
     "let outside = abs(v(vref) - vref_final) - 0.005*vref_final" \
     "meas tran t_settle when outside=0 cross=last from=2u to=39.9u" \
     "meas tran vref_started find v(vref) at=\$&t_started" \
     "meas tran t_half when v(vref)=\$&vref_final/2 fall=1 from=40u" \
-    "echo \"wake \$&t_pd \$&t_started \$&t_settle \$&vref_started \$&vref_final \$&t_off \$&t_half\"" \
+    "echo \"wake \$&t_pd \$&t_first \$&t_started \$&t_settle \$&vref_started \$&vref_final \$&t_off \$&t_half\"" \
     ".endc" \
     ".end"] \n]
 close $channel
@@ -171,16 +174,17 @@ set text [measure::read_text $log model][measure::read_text [file join $folder w
 if {[regexp -line {^.*(Error|error:).*$} $text error_line]} {
     error "model: ngspice reported on the wake-up: $error_line"
 }
-if {![regexp -line {^wake (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text - \
-        t_pd t_started t_settle vref_started vref_final t_off t_half]} {
+if {![regexp -line {^wake (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text - \
+        t_pd t_first t_started t_settle vref_started vref_final t_off t_half]} {
     error "model: the wake-up printed no result line"
 }
-foreach name {t_pd t_started t_settle vref_started vref_final t_off t_half} {
+foreach name {t_pd t_first t_started t_settle vref_started vref_final t_off t_half} {
     set $name [measure::check_number [set $name] "model: wake-up $name"]
 }
-if {$t_started <= $t_pd || $t_half <= $t_off} {
-    error "model: the wake-up events are out of order ($t_pd, $t_started, $t_off, $t_half s)"
+if {$t_first <= $t_pd || $t_started < $t_first || $t_half <= $t_off} {
+    error "model: the wake-up events are out of order ($t_pd, $t_first, $t_started, $t_off, $t_half s)"
 }
+set first_us     [expr {1e6 * ($t_first - $t_pd)}]
 set started_us   [expr {1e6 * ($t_started - $t_pd)}]
 set release      [expr {$vref_started / $vref_final}]
 set settle_us    [expr {1e6 * max(0.0, $t_settle - $t_started)}]
@@ -201,6 +205,7 @@ puts [format "trim_code = %d" $trim]
 dict for {name value} $parameters {
     puts [format "%s = %.6g" [string tolower $name] $value]
 }
+puts [format "first_started_us = %.3f" $first_us]
 puts [format "started_us = %.3f" $started_us]
 puts [format "release_fraction = %.3f" $release]
 puts [format "settle_us = %.3f" $settle_us]
