@@ -19,7 +19,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 
-.PHONY: all wakeup test measure signoff layout pictures mismatch300 startup_offsets \
+.PHONY: all wakeup flow test measure signoff layout pictures mismatch300 startup_offsets \
         crossings trimlines slowslew fastslew count tools clean
 
 # ------------------------------------------------------------------------------
@@ -40,6 +40,12 @@ wakeup: tools $(SEQ_VVP)
 $(SEQ_VVP): $(SEQ_SRC) | tools
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s corvane_seq_cosim $(SEQ_SRC)
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+flow: tools
+	SIGNOFF_DIR=build/flow $(TCLSH) flow/run.tcl
 
 # ------------------------------------------------------------------------------
 # Layout

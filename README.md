@@ -103,6 +103,7 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 |---|---|
 | design/ | the four leaves and the top level, hand-written SPICE |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow's settings and constraints for the sequencer, and the script that runs it and times the routed block |
 | layout/ | the Magic scripts that draw the core and the OTA from the kit's device generators, and the picture script |
 | benches/ | ngspice testbenches, their Tcl post scripts and the trim search |
 | tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, dB magnitude, settling, extracted net capacitance) |
@@ -115,12 +116,13 @@ Every item not yet built is listed with its reason in signoff/pending, which CI 
 
 ## 5. Tools and use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. `make pictures` also needs the klayout module of $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN on signoff/corvane.toml, because the model and the sequencer checks stand in signoff/pending, and in SIGNOFF PASS on the configurations of the two drawn blocks.
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. The seqflow bench also needs OpenROAD, Yosys, KLayout, GNU time and the stock OpenROAD flow under FLOW_HOME. `make pictures` also needs the klayout module of $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN on signoff/corvane.toml, because the model and the sequencer checks stand in signoff/pending, and in SIGNOFF PASS on the configurations of the two drawn blocks.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
 | `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow, printing the routing violations and the worst setup and hold slack over the slow and fast corners |
 | `make layout` | runs each script in layout/ through Magic into build/layout (GDS, .mag and the core's centroid offsets) |
 | `make pictures` | renders each drawn cell to doc/CELL.png through KLayout's Python module |
 | `make mismatch300` | wakes 300 mismatch samples from power-down at each corner, outside CI |
