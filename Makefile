@@ -20,7 +20,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 
 .PHONY: all wakeup flow test measure signoff layout pictures mismatch300 startup_offsets \
-        crossings trimlines slowslew fastslew count tools clean
+        crossings trimlines slowslew fastslew count linearity tools clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro waking at typical
@@ -130,6 +130,10 @@ fastslew: tools $(SEQ_VVP)
 # VREF against its final value at READY for COUNT 0 to 8
 count: tools $(SEQ_VVP)
 	$(LONG_RUNS) count jobs=$(JOBS) signoff=$(SIGNOFF)
+
+# all 128 trim codes across temperature from the model, into doc/linearity.rst
+linearity: tools layout
+	$(TCLSH) runs/linearity.tcl $(SIGNOFF)
 
 # ------------------------------------------------------------------------------
 # Tools and kit

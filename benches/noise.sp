@@ -21,6 +21,10 @@ CL   vref 0 2p
 
 .control
 noise v(vref) VDD dec 20 10 100k 1
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 print all > noise_parts.txt
 .endc

@@ -41,7 +41,10 @@ CL   vref 0 2p
 XSEQ clk pd started count3 count2 count1 count0 ready vdig 0 corvane_seq_io
 
 .control
+set wr_singlescale
+set wr_vecnames
 tran 20n 60u 0 20n
+wrdata wakeup.txt v(pd) v(vref) v(started) v(ready)
 meas tran t_pd      when v(pd)=0.5*v(vdig) fall=1
 meas tran t_started when v(started)=0.5*v(vdig) rise=1
 meas tran t_ready   when v(ready)=0.5*v(vdig) rise=1
