@@ -45,7 +45,7 @@ The plan was reviewed before design by working concrete cases through it, and a 
      - READY cleared only by PD stays high after a power-up with PD low or a brown-out.
      - serious
      - Sequencer reset asynchronously while PD is high or STARTED is low, released synchronously.
-     - startup bench with the sequencer in d_cosim, met at every corner in the CI run of commit f5167b9 after two attempts (see the design notes); tests/test_seq_cosim.tcl. The Icarus reset test comes later.
+     - startup bench with the sequencer in d_cosim, met at every corner in the CI run of commit f5167b9 after two attempts (see the design notes); tests/test_seq_cosim.tcl. The seqreset bench starts the RTL in Icarus from PD high and from PD and STARTED low, and its planted fault, a clear on PD alone, leaves READY unknown. The seqbench bench takes VDD below VDD_RUN during a count and with READY high.
    * - F7
      - VG slews from VDD at 0.1 to 0.3 V/us, so READY comes late at ss and -40 C.
      - serious
@@ -55,7 +55,7 @@ The plan was reviewed before design by working concrete cases through it, and a 
      - COUNT = 0 raises READY while VREF is near half its final value.
      - serious
      - COUNT = 0 stays legal and the port table says so.
-     - make count (least safe COUNT 3 at ss and -40 C, 1 at ff and 125 C, Corvane long runs, section 8); the sequencer bench cases at COUNT 0, 1 and 15 come with the sequencer bench.
+     - make count (least safe COUNT 3 at ss and -40 C, 1 at ff and 125 C, Corvane long runs, section 8); the seqbench bench checks READY on edge 3 + COUNT at every COUNT, and VREF within 0.5% while READY is high from COUNT 3 up.
    * - M1
      - The OTA tail has 0.04 to 0.09 V left at ss, -40 C and 1.62 V.
      - minor
@@ -135,7 +135,7 @@ The first whole circuit was reviewed as netlists and waveforms (R1 to R5), and t
      - A sequencer bench that checks the 0.5% band below the least safe COUNT fails correct RTL.
      - serious
      - The band check applies from the least safe COUNT up.
-     - comes with the sequencer bench, which is listed in signoff/pending.
+     - seqbench bench, row sequencer_bench, and its planted fault that raises READY one edge early.
    * - L4
      - The mirror pattern A B C C B A A B C is not common-centroid.
      - minor
@@ -145,9 +145,9 @@ The first whole circuit was reviewed as netlists and waveforms (R1 to R5), and t
      - A reset test that starts with PD high cannot catch a reset on PD alone.
      - serious
      - The reset test also starts with PD and STARTED low.
-     - comes with the Icarus reset test, which is listed in signoff/pending.
+     - seqreset bench, row sequencer_reset, and its planted fault that clears on PD alone.
 
 3. Open at this revision
 ========================
 
-The output noise stretch row is missed after three recorded attempts. The model, the sequencer checks and their planted faults are listed in signoff/pending.
+The output noise stretch row is missed after three recorded attempts. The model's comparison with the transistors, its planted circuit fault and the sequencer's flow script are listed in signoff/pending.
