@@ -150,4 +150,4 @@ The first whole circuit was reviewed as netlists and waveforms (R1 to R5), and t
 3. Open at this revision
 ========================
 
-The output noise stretch row is missed after three recorded attempts. The model's comparison with the transistors, its planted circuit fault and the sequencer's flow script are listed in signoff/pending.
+The output noise stretch row is missed after three recorded attempts, and it is listed in signoff/pending.

@@ -89,39 +89,63 @@ module corvane_model #(
     // another after, placed so that it reaches RELEASE at STARTED_US and the
     // 0.5% band SETTLE_US later. PD or a brown-out clears STARTED and restarts
     // the count, and PD discharges VREF.
+    //
+    // The state advances every STEP_NS and also at once on PD and VDD, because
+    // a PD pulse can be shorter than a step (VREF halves in under 10 ns). The
+    // interval before an event is integrated in the state that held during it.
     real  final_value;
     real  release_level;
     real  rise_ns;
     real  settle_ns;
     real  running_ns;
+    real  last_ns;
     logic running;
+    logic was_running;
 
     initial begin
-        VREF       = 0.0;
-        STARTED    = 1'b0;
-        running_ns = 0.0;
-        release_level    = (RELEASE < 0.99) ? RELEASE : 0.99;
-        rise_ns    = 1000.0 * STARTED_US / $ln(1.0 / (1.0 - release_level));
-        settle_ns  = 1000.0 * SETTLE_US / $ln((1.0 - release_level) / 0.005);
+        VREF          = 0.0;
+        STARTED       = 1'b0;
+        running_ns    = 0.0;
+        last_ns       = 0.0;
+        was_running   = 1'b0;
+        release_level = (RELEASE < 0.99) ? RELEASE : 0.99;
+        rise_ns       = 1000.0 * STARTED_US / $ln(1.0 / (1.0 - release_level));
+        settle_ns     = 1000.0 * SETTLE_US / $ln((1.0 - release_level) / 0.005);
     end
 
     assign running = (PD === 1'b0) && (VDD >= VDD_RUN);
 
-    always begin
-        #(STEP_NS);
+    task automatic advance;
+        real elapsed;
+        elapsed = $realtime - last_ns;
+        last_ns = $realtime;
         final_value = settled(VDD, TEMP, PTAT, TRIM);
 
+        if (elapsed > 0.0) begin
+            if (!was_running) begin
+                VREF = VREF * $exp(-elapsed / DISCHARGE_NS);
+            end else begin
+                running_ns = running_ns + elapsed;
+                if (running_ns >= 1000.0 * STARTED_US)
+                    STARTED = 1'b1;
+                VREF = final_value + (VREF - final_value)
+                     * $exp(-elapsed / (STARTED ? settle_ns : rise_ns));
+            end
+        end
+
+        was_running = running;
         if (!running) begin
             running_ns = 0.0;
             STARTED    = 1'b0;
-            VREF       = VREF * $exp(-STEP_NS / DISCHARGE_NS);
-        end else begin
-            running_ns = running_ns + STEP_NS;
-            if (running_ns >= 1000.0 * STARTED_US)
-                STARTED = 1'b1;
-            VREF = final_value + (VREF - final_value)
-                 * $exp(-STEP_NS / (STARTED ? settle_ns : rise_ns));
         end
+    endtask
+
+    always begin
+        #(STEP_NS);
+        advance();
     end
+
+    always @(PD or VDD)
+        advance();
 
 endmodule

@@ -363,6 +363,9 @@ module seq_timing #(
         pd = 1'b1;
         #(hold_ns);
         pd = 1'b0;
+
+        // the model takes the edge in its own process, so read a step later
+        #1.0;
         fraction = vref / final_value;
         check(fraction > 0.35 && fraction < 0.65,
               $sformatf("%s: VREF at %0.2f of final when PD fell, expected about half",
