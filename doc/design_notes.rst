@@ -124,3 +124,25 @@ The noise stretch row was given three recorded attempts. Each figure is the nois
      - 66 degrees or more at every corner in that run
 
 Attempt 3 is kept, because it holds every binding row with the most margin. In a `signoff sim` noise run at tt on commit 6df81bd (core extracted, OTA schematic, load of 0.5 uA), the input pair gives 48 uVrms, the NB bias diode 28 uVrms through the second-stage sink, the pMOS load 30 uVrms, the sinks about 45 uVrms and the core mirrors and pair most of the rest. The stretch row stays missed at 124 to 139 uVrms, and it is listed in signoff/pending. The levers left are a longer NB diode and second-stage sink, which slowed the wake-up when tried because the start-up's VG sink shares that line, and more current in the input pair, which the supply row allows only in part (35.8 uA at PTAT 15 against 40 uA in the same run).
+
+4. Failures met in the model and the sequencer checks
+=====================================================
+
+Each failure below was met while building the real-number model and the sequencer testbench. The runs named are `signoff sim` runs on 2026-12-23 with the core and the OTA extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Model error 1.77 mV at tt against the 2 mV limit, the model above the transistors at mid temperatures (model bench)
+     - The slope factor n was fitted as a line in temperature through three points that lay on a curve (1.835, 1.791 and 1.783 at -40, 45 and 125 C).
+     - n is a parabola about 27 C, as VGS is. The bench read 0.69 mV at tt and ss and 0.86 mV at ff.
+   * - The model's STARTED 1.5 us after PD at tt, although the sequencer counts from 3.0 us (model bench)
+     - STARTED falls once for about 0.14 us after its first rise (section 2), and the sequencer restarts its count there.
+     - The model bench takes STARTED at its last rise and prints the first rise apart. The release level and the settling time are taken from the last rise too.
+   * - VREF still at its final value after a PD pulse of 7.7 ns, so the half-discharge case failed at tt (seqbench)
+     - The model advanced its state only every 10 ns step, so a PD pulse shorter than a step went unseen.
+     - The model also advances at once on every PD and VDD edge, integrating the interval before it in the state that held during it.
