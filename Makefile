@@ -19,7 +19,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 
-.PHONY: all wakeup flow test measure signoff layout pictures mismatch300 startup_offsets \
+.PHONY: all wakeup flow test measure signoff layout pictures plots mismatch300 startup_offsets \
         crossings trimlines slowslew fastslew count linearity tools clean
 
 # ------------------------------------------------------------------------------
@@ -67,6 +67,17 @@ pictures: $(PICTURES)
 
 doc/%.png: build/layout/%.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
+
+# ------------------------------------------------------------------------------
+# Datasheet plots and characteristics from one sign-off run
+# ------------------------------------------------------------------------------
+# SPEC is the run's spec folder (build/signoff/corvane/spec after signoff run)
+# and RUN the name that the plots and the table give it.
+plots:
+	@test -n "$(SPEC)" || { echo "make: plots needs SPEC, the spec folder of a sign-off run"; exit 1; }
+	@test -n "$(RUN)" || { echo "make: plots needs RUN, a name for that run"; exit 1; }
+	$(TCLSH) doc/plots.tcl $(SPEC) "$(RUN)"
+	$(TCLSH) doc/characteristics.tcl $(SPEC) "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -106,7 +106,7 @@ proc measure::complex_multiply {a b} {
 proc measure::complex_divide {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
+    set denominator [expr {double($br * $br + $bi * $bi)}]
     if {$denominator == 0} {
         error "complex division by zero"
     }
@@ -432,6 +432,31 @@ proc measure::tian_loop_gain {v1 i1 v2 i2} {
 }
 
 # ------------------------------------------------------------------------------
+# Phase
+# ------------------------------------------------------------------------------
+# Unwrapped: each step between neighbours is taken as the one of least size,
+# so a sweep must be fine enough that no true step exceeds 180 degrees.
+
+proc measure::phase_deg {values} {
+    set values [check_complexes $values "phase_deg: values"]
+    set phases {}
+    set radians 57.29577951308232
+    foreach value $values {
+        lassign $value real imaginary
+        if {$real == 0 && $imaginary == 0} {
+            error "phase_deg: zero value has no phase"
+        }
+        set phase [expr {atan2($imaginary, $real) * $radians}]
+        if {[llength $phases]} {
+            set step [expr {$phase - [lindex $phases end]}]
+            set phase [expr {[lindex $phases end] + $step - 360.0 * round($step / 360.0)}]
+        }
+        lappend phases $phase
+    }
+    return $phases
+}
+
+# ------------------------------------------------------------------------------
 # Phase margin
 # ------------------------------------------------------------------------------
 # The sweep must start where the loop gain is still flat. A phase beyond
@@ -448,22 +473,15 @@ proc measure::phase_margin {freqs loop} {
 
     # magnitude and unwrapped phase
     set magnitudes {}
-    set phases {}
-    set radians 57.29577951308232
     foreach value $loop {
         lassign $value real imaginary
         set magnitude [expr {hypot($real, $imaginary)}]
         if {$magnitude == 0} {
             error "phase_margin: loop gain is zero"
         }
-        set phase [expr {atan2($imaginary, $real) * $radians}]
-        if {[llength $phases]} {
-            set step [expr {$phase - [lindex $phases end]}]
-            set phase [expr {[lindex $phases end] + $step - 360.0 * round($step / 360.0)}]
-        }
         lappend magnitudes $magnitude
-        lappend phases $phase
     }
+    set phases [phase_deg $loop]
     if {abs([lindex $phases 0]) > 90} {
         error "phase_margin: phase [format %.1f [lindex $phases 0]] deg at lowest frequency, positive feedback"
     }
@@ -546,6 +564,27 @@ proc measure::ready_early {times vref ready vdd final tolerance vdd_min ready_hi
         }
     }
     return $total
+}
+
+# First time a waveform rises through a level, interpolated between samples.
+# A waveform that starts above the level must fall below it first.
+
+proc measure::rising_edge {times values level} {
+    set times [check_numbers $times "rising_edge: times" 2]
+    set values [check_numbers $values "rising_edge: values" 2]
+    set level [check_number $level "rising_edge: level"]
+    check_same_length rising_edge $times $values
+    check_ascending $times "rising_edge: times"
+    for {set index 0} {$index < [llength $times] - 1} {incr index} {
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times $index]
+            set t1 [lindex $times $index+1]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "rising_edge: never rises through $level"
 }
 
 # ------------------------------------------------------------------------------
