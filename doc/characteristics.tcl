@@ -66,9 +66,11 @@ proc split_csv {line where} {
     return $fields
 }
 
-# "CORNER key=value ..." into the corner and a dict of the at points
+# "CORNER key=value ..., NOTE" into the corner, a dict of the at points and
+# the note, which a statistic row adds ("sigma of 30 samples")
 proc split_where {where context} {
-    set words [regexp -all -inline {\S+} $where]
+    regexp {^([^,]*)(?:,\s*(.*))?$} $where -> point note
+    set words [regexp -all -inline {\S+} $point]
     if {![llength $words]} {
         error "$context: empty where"
     }
@@ -79,7 +81,7 @@ proc split_where {where context} {
         }
         dict set at $name $value
     }
-    return [list [lindex $words 0] $at]
+    return [list [lindex $words 0] $at [string trim $note]]
 }
 
 # rows in order of first appearance, each with its entries
@@ -112,15 +114,15 @@ proc read_values {path} {
         if {![regexp {^[a-z]+$} $netlist]} {
             error "$context: netlist \"$netlist\" is not a word"
         }
-        lassign [split_where $where $context] corner at
+        lassign [split_where $where $context] corner at note
         if {[dict exists $rows $row]} {
             set first [lindex [dict get $rows $row] 0]
             if {[dict get $first unit] ne $unit} {
                 error "$context: unit \"$unit\" differs from \"[dict get $first unit]\" earlier for $row"
             }
         }
-        dict lappend rows $row [dict create corner $corner at $at value $value unit $unit \
-            netlist $netlist where $where]
+        dict lappend rows $row [dict create corner $corner at $at note $note value $value \
+            unit $unit netlist $netlist]
     }
     if {![dict size $rows]} {
         error "\"$path\" has no rows"
@@ -168,7 +170,8 @@ proc read_abouts {config} {
 # which in this configuration is every row, because the start-up and
 # power-down blocks are never drawn. The cells.spice headers of the runs tell
 # which cells were extracted, and no cell may be extracted in one run and a
-# schematic in another.
+# schematic in another. A bench without cells (seqflow) has a cells.spice that
+# names none.
 
 proc cell_netlists {spec} {
     set files [lsort [glob -nocomplain -directory $spec -- */*/cells.spice]]
@@ -178,7 +181,6 @@ proc cell_netlists {spec} {
     set kinds [dict create]
     foreach path $files {
         set previous ""
-        set found 0
         foreach line [split [measure::read_text $path characteristics.tcl] \n] {
             if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
                 set kind ""
@@ -188,7 +190,6 @@ proc cell_netlists {spec} {
                     set kind schematic
                 }
                 if {$kind ne ""} {
-                    incr found
                     if {[dict exists $kinds $cell] && [dict get $kinds $cell kind] ne $kind} {
                         error "$cell is [dict get $kinds $cell kind] in [dict get $kinds $cell path] and $kind in $path"
                     }
@@ -199,9 +200,9 @@ proc cell_netlists {spec} {
                 set previous [string trim $line]
             }
         }
-        if {!$found} {
-            error "$path names no cell"
-        }
+    }
+    if {![dict size $kinds]} {
+        error "no cells.spice under $spec names a cell, so the netlists are unknown"
     }
     set extracted {}
     set schematic {}
@@ -236,13 +237,22 @@ proc source_of {row entries extracted} {
 # Figures of a row
 # ------------------------------------------------------------------------------
 
-# entry text of the least or greatest value
+# as printed, unless it carries more than six significant digits
+proc shown {value} {
+    regexp {^[-+]?0*\.?0*([0-9.]*)} $value -> digits
+    if {[string length [string map {. ""} $digits]] > 6} {
+        return [format %.6g $value]
+    }
+    return $value
+}
+
+# printed text of the least or greatest value
 proc extreme {entries sense} {
     set values [lmap entry $entries {dict get $entry value}]
     set target [measure::worst $values $sense]
     foreach value $values {
         if {$value == $target} {
-            return $value
+            return [shown $value]
         }
     }
 }
@@ -259,7 +269,7 @@ proc typical {entries} {
         return -
     }
     if {[llength $here] == 1} {
-        return [dict get [lindex $here 0] value]
+        return [shown [dict get [lindex $here 0] value]]
     }
     set reset [lmap entry $here {
         if {![dict exists $entry at ptat_code]
@@ -267,7 +277,7 @@ proc typical {entries} {
         set entry
     }]
     if {[llength $reset] == 1} {
-        return [dict get [lindex $reset 0] value]
+        return [shown [dict get [lindex $reset 0] value]]
     }
     if {[llength $reset]} {
         set here $reset
@@ -275,12 +285,17 @@ proc typical {entries} {
     return "[extreme $here min] to [extreme $here max]"
 }
 
-# "ptat_code 0, 8, 15" for each name in the at points
+# "ptat_code 0, 8, 15" for each name in the at points, then the notes
 proc conditions {entries} {
     set points [dict create]
+    set notes {}
     foreach entry $entries {
         dict for {name value} [dict get $entry at] {
             dict lappend points $name $value
+        }
+        set note [dict get $entry note]
+        if {$note ne "" && $note ni $notes} {
+            lappend notes $note
         }
     }
     set parts {}
@@ -290,6 +305,7 @@ proc conditions {entries} {
         }
         lappend parts "$name [join $unique {, }]"
     }
+    lappend parts {*}$notes
     return [expr {[llength $parts] ? [join $parts " and "] : "-"}]
 }
 
@@ -340,7 +356,7 @@ if {[catch {
         set about [expr {[dict exists $abouts $row] ? [dict get $abouts $row] : "-"}]
         if {[string match sequencer_* $row]} {
             foreach entry $entries {
-                lappend logic [list $row $about [dict get $entry value] [dict get $entry unit]]
+                lappend logic [list $row $about [shown [dict get $entry value]] [dict get $entry unit]]
             }
             continue
         }

@@ -214,44 +214,49 @@ test characteristics-1.2 {rows kept in file order, sequencer rows apart} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     list [llength $tables] [lmap row [lindex $tables 0] {lindex $row 0}] \
         [lmap row [lindex $tables 1] {lindex $row 0}]
-} -result {2 {Row phase_margin pd_current startup noise tap_wiring model_error} {Row sequencer_setup sequencer_route}}
+} -result {2 {Row phase_margin vref_sigma pd_current startup noise tap_wiring model_error} {Row sequencer_setup sequencer_route}}
 
 test characteristics-1.3 {least, typical at the reset code, greatest} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     row_named [lindex $tables 0] phase_margin
 } -result {phase_margin {OTA loop phase margin} {tt, ss, ff} {ptat_code 0, 8, 15} 66.12 68.72 70.22 deg extracted}
 
-test characteristics-1.4 {greatest first, no typical corner} -body {
+test characteristics-1.4 {statistic row with a quoted where} -body {
+    lassign [characteristics values_good.csv cells_extracted.spice] - tables
+    lreplace [row_named [lindex $tables 0] vref_sigma] 1 1
+} -result {vref_sigma tt {sigma of 30 samples} 4.33912 4.33912 4.33912 mV extracted}
+
+test characteristics-1.5 {greatest first, no typical corner} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     lreplace [row_named [lindex $tables 0] pd_current] 1 1
 } -result {pd_current {ff, ss} {ptat_code 0, 15} 0.00067 - 0.24 uA extracted}
 
-test characteristics-1.5 {numeric order and a typical span} -body {
+test characteristics-1.6 {numeric order and a typical span} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     lreplace [row_named [lindex $tables 0] startup] 1 1
 } -result {startup {tt, ss} {temp -40, 125} 9.8 {9.8 to 12.7} 12.7 us extracted}
 
-test characteristics-1.6 {quoted unit and no conditions} -body {
+test characteristics-1.7 {quoted unit and no conditions} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     lreplace [row_named [lindex $tables 0] noise] 1 1
 } -result {noise {tt, ss, ff} - 123.96 130.06 138.68 uVrms extracted}
 
-test characteristics-1.7 {a command bench on the configured netlists} -body {
+test characteristics-1.8 {a command bench on the configured netlists} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     lreplace [row_named [lindex $tables 0] tap_wiring] 1 1
 } -result {tap_wiring tt - 0.1487 0.1487 0.1487 pF extracted}
 
-test characteristics-1.8 {model row} -body {
+test characteristics-1.9 {model row} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     lreplace [row_named [lindex $tables 0] model_error] 1 1
 } -result {model_error {tt, ss} - 0.61 0.61 1.42 mV model}
 
-test characteristics-1.9 {sequencer figures as printed} -body {
+test characteristics-1.10 {sequencer figures as printed} -body {
     lassign [characteristics values_good.csv cells_extracted.spice] - tables
     lmap row [lrange [lindex $tables 1] 1 end] {lreplace $row 1 1}
 } -result {{sequencer_setup -0.5 ns} {sequencer_route 0 -}}
 
-test characteristics-1.10 {a run without extracted cells is schematic} -body {
+test characteristics-1.11 {a run without extracted cells is schematic} -body {
     lassign [characteristics values_good.csv cells_schematic.spice] - tables
     list [lindex [row_named [lindex $tables 0] noise] end] \
          [lindex [row_named [lindex $tables 0] model_error] end]
@@ -283,14 +288,25 @@ test characteristics-2.6 {no netlist of the runs fails} -body {
     run_script characteristics.tcl $spec "test run" [file join [file dirname $spec] out.rst]
 } -match glob -result {1 *holds a cells.spice*} -cleanup {remove_spec $spec}
 
-test characteristics-2.7 {runs that disagree on the netlist fail} -body {
+test characteristics-2.7 {a bench without cells is passed over} -body {
+    set spec [make_spec {values.csv values_good.csv loop/a/cells.spice cells_extracted.spice
+        seqflow/a/cells.spice cells_none.spice}]
+    lindex [run_script characteristics.tcl $spec "test run" [file join [file dirname $spec] out.rst]] 0
+} -result 0 -cleanup {remove_spec $spec}
+
+test characteristics-2.8 {runs that name no cell fail} -body {
+    set spec [make_spec {values.csv values_good.csv seqflow/a/cells.spice cells_none.spice}]
+    run_script characteristics.tcl $spec "test run" [file join [file dirname $spec] out.rst]
+} -match glob -result {1 *names a cell*} -cleanup {remove_spec $spec}
+
+test characteristics-2.9 {runs that disagree on the netlist fail} -body {
     set spec [make_spec {values.csv values_good.csv loop/a/cells.spice cells_extracted.spice
         psrr/a/cells.spice cells_schematic.spice}]
     run_script characteristics.tcl $spec "test run" [file join [file dirname $spec] out.rst]
 } -match glob -result {1 *corvane_core is extracted in *loop/a/cells.spice and schematic in *psrr/a/cells.spice*} \
   -cleanup {remove_spec $spec}
 
-test characteristics-2.8 {missing arguments fail} -body {
+test characteristics-2.10 {missing arguments fail} -body {
     lindex [run_script characteristics.tcl] 0
 } -result 1
 
