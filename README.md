@@ -8,7 +8,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation, the electrical 
 
 ## 1. Sign-off
 
-SIGNOFF_TEXT
+`.ci/run` on a clean clone of commit 052f629 ended in SIGNOFF PASS on each of the three configurations: signoff/corvane.toml (every row of the specification, with the core and the OTA extracted, the model, the sequencer's testbench, reset test and flow, and the four planted faults), signoff/corvane_core.toml and signoff/corvane_ota.toml (DRC, LVS, their own rows and the layout fault). The output noise stretch row, which gates nothing, is missed at 124 to 139 uVrms against 100 uVrms after three recorded attempts, and it stays in signoff/pending with the part not built, the per-source mismatch contributions of the 300-sample long run. The datasheet gives the figures of that run.
 
 ## 2. Files
 
@@ -31,7 +31,7 @@ SIGNOFF_TEXT
 
 ## 3. Tools and use
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. The seqflow bench also needs OpenROAD, Yosys, KLayout, GNU time and the stock OpenROAD flow under FLOW_HOME. `make pictures` also needs the klayout module of $PYTHON_EXE. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF OPEN on signoff/corvane.toml, because the model and the sequencer checks stand in signoff/pending, and in SIGNOFF PASS on the configurations of the two drawn blocks.
+The project needs `signoff`, the project's sign-off command, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, tclsh 8.6, Magic and the sky130A kit under PDK_ROOT. The seqflow bench also needs OpenROAD, Yosys, KLayout, GNU time and the stock OpenROAD flow under FLOW_HOME. `make pictures` also needs the klayout module of $PYTHON_EXE, and `make plots` needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox). Only the last line SIGNOFF PASS of `signoff run` is a sign-off. This revision ends in SIGNOFF PASS on every configuration.
 
 | Command | What it does |
 |---|---|
@@ -40,6 +40,7 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow, printing the routing violations and the worst setup and hold slack over the slow and fast corners |
 | `make layout` | runs each script in layout/ through Magic into build/layout (GDS, .mag and the core's centroid offsets) |
 | `make pictures` | renders each drawn cell to doc/CELL.png through KLayout's Python module |
+| `make plots SPEC=... RUN=...` | draws the datasheet's plots and writes its characteristics table from the spec folder of one sign-off run (build/signoff/corvane/spec after `make test`), naming the run |
 | `make mismatch300` | wakes 300 mismatch samples from power-down at each corner, outside CI |
 | `make startup_offsets` | start-up with the OTA offset forced to plus and minus 3 sigma, at PTAT 0 and 15, ss at -40 C and ff at 125 C, outside CI |
 | `make crossings` | wake-up, loop and power-down at the crossing corners of runs/long.toml, outside CI |
@@ -51,4 +52,4 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 
 The long runs write their logs and a summary under build/runs, and edit copies of the project under build/cases alone. They name devices inside the OTA through the Makefile variables OTA_INPUT and SECOND_STAGE alone.
 
-`.ci/run` took 1774 s on this machine (8 cores) for commit 98e71cf, of which the specification check of signoff/corvane.toml took 1671 s. Its six start-up runs took 15 to 17 minutes each, against the 20 minutes the configuration allows a run, and another worker's long runs shared the machine for the first quarter of an hour. On a clean clone of commit 6056a47, which holds the same circuit, `.ci/run` took 1300 s with the machine otherwise idle (1192 s for the specification check), and every figure of the results table came out the same.
+`.ci/run` took 1572 s on this machine (8 cores) for commit 052f629, of which the specification check of signoff/corvane.toml took 1287 s and its planted faults 225 s. Its six start-up runs are the longest, at 12 to 15 minutes each (from the time stamps of their decks and waveform files) against the 20 minutes that the configuration allows a run.
