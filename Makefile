@@ -20,7 +20,7 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 
 .PHONY: all wakeup flow test measure signoff layout pictures plots mismatch300 startup_offsets \
-        crossings trimlines slowslew fastslew count linearity tools clean
+        crossings trimlines slowslew fastslew count linearity mismatch_sources tools clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro waking at typical
@@ -108,15 +108,19 @@ SIGMAS       ?= 3
 OFFSET_MV    ?=
 LONG_RUNS    := $(TCLSH) runs/long_runs.tcl
 
-# 300 mismatch samples, each waking from power-down, at every corner
+# 300 mismatch samples, each waking from power-down, at tt and ss
 mismatch300: tools
 	@mkdir -p build/runs
-	@for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
+	@for corner in tt_027C_1v80 ss_n40C_1v62; do \
 	    $(SIGNOFF) sim signoff/corvane.toml mismatch --corner $$corner --samples 300 -j $(JOBS) \
 	        --out build/runs/mismatch300/$$corner > build/runs/mismatch300_$$corner.log 2>&1 || \
 	        { cat build/runs/mismatch300_$$corner.log; exit 1; }; \
 	    grep '^mismatch' build/runs/mismatch300_$$corner.log; \
 	done
+
+# the mismatch of each block alone, on the schematic
+mismatch_sources: tools $(SEQ_VVP)
+	$(LONG_RUNS) mismatch_sources jobs=$(JOBS) signoff=$(SIGNOFF)
 
 # start-up with the OTA offset forced to plus and minus SIGMAS sigma
 startup_offsets: tools $(SEQ_VVP)

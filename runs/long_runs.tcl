@@ -14,9 +14,10 @@ set settings [dict create \
     second_stage {corvane_ota w XM10} \
     sigmas       3 \
     offset_mv    "" \
-    factor       1]
+    factor       1 \
+    samples      300]
 
-set targets {startup_offsets crossings trimlines slew count}
+set targets {startup_offsets crossings trimlines slew count mismatch_sources}
 set arguments [lassign $argv target]
 if {$target ni $targets} {
     puts stderr "usage: long_runs.tcl [join $targets |] \[NAME=VALUE ...\]"
@@ -476,6 +477,133 @@ proc target_count {} {
         report "$corner: least safe COUNT $worst"
     }
     close_summary count $start
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch of each block
+# ------------------------------------------------------------------------------
+# Every run here is on the schematic, because a leaf's mismatch is switched off
+# in its netlist and the drawn cells would be extracted from their layout.
+
+proc schematic_copy {name} {
+    global root
+    set case [cases::copy_tree $root [file join $root build cases $name] [built_files]]
+    set config [file join $case signoff corvane.toml]
+    set pattern {\[\[cell\]\]\s*\nname\s*=\s*"[^"]*"\s*\n(?:\w+\s*=\s*"[^"]*"\s*\n)*}
+    set text [cases::read_file $config]
+    regsub -all -- $pattern $text "" text
+    if {[regexp {\[\[cell\]\]} $text]} {
+        error "schematic_copy: a \[\[cell\]\] entry of $config was not removed"
+    }
+    cases::write_file $config $text
+    return $case
+}
+
+proc mismatch_sigmas {case folder name corners} {
+    set text [signoff_sim $case [file join $folder $name.log] [list \
+        signoff/corvane.toml mismatch --corner [join $corners ,] \
+        --samples [setting samples] --out [file join $folder $name]]]
+    set result [dict create]
+    foreach {label values} [bench_runs $text mismatch [llength $corners]] {
+        # signoff prints one number when every sample gave the same value
+        if {[dict exists $values vref_mv] && [string is double -strict [dict get $values vref_mv]]} {
+            report "$label $name: every sample gave VREF [dict get $values vref_mv] mV"
+            dict set result [lindex $label 0] 0.0
+        } else {
+            dict set result [lindex $label 0] [cases::sigma $values vref_mv "mismatch $name $label"]
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $result $corner]} {
+            error "mismatch $name: no sigma at $corner"
+        }
+    }
+    return $result
+}
+
+# source name, leaf, devices of the leaf that keep their mismatch
+set mismatch_sources {
+    mirrors           corvane_core    {XMP*}
+    pair              corvane_core    {XMN*}
+    r0_and_switches   corvane_core    {XR0* XMS*}
+    r1_strings        corvane_core    {XR1*}
+    r2_and_taps       corvane_core    {XR2* XMT* XMU* XMV* XMIN* XMIP*}
+    ota               corvane_ota     {*}
+    startup           corvane_startup {*}
+    power_down        corvane_pd      {*}
+}
+
+# Each device of a leaf must belong to exactly one source.
+proc check_sources {case} {
+    global mismatch_sources
+    set leaves [lsort -unique [lmap {- leaf -} $mismatch_sources {set leaf}]]
+    foreach leaf $leaves {
+        set text [cases::read_file [file join $case design $leaf.spice]]
+        foreach line [split $text \n] {
+            set name [lindex [regexp -inline -all {\S+} $line] 0]
+            if {![string match -nocase x* $name]} {
+                continue
+            }
+            set owners {}
+            foreach {source owner patterns} $mismatch_sources {
+                if {$owner eq $leaf && [llength [lmap pattern $patterns {
+                        expr {[string match $pattern $name] ? 1 : [continue]}}]]} {
+                    lappend owners $source
+                }
+            }
+            if {[llength $owners] != 1} {
+                error "mismatch sources: $leaf $name belongs to [llength $owners] sources ($owners)"
+            }
+        }
+    }
+    return $leaves
+}
+
+proc target_mismatch_sources {} {
+    global root runs mismatch_sources
+    set start [clock seconds]
+    open_summary mismatch_sources
+    set folder [file join $runs mismatch_sources]
+    file delete -force $folder
+
+    set corners {tt_027C_1v80 ss_n40C_1v62}
+    report "[setting samples] samples a run, VREF at PTAT 8 and output code 4, schematic"
+
+    set case [schematic_copy mismatch_whole]
+    set leaves [check_sources $case]
+    set whole [mismatch_sigmas $case $folder whole $corners]
+    foreach corner $corners {
+        report [format "%-14s whole macro      sigma %.3f mV" $corner [dict get $whole $corner]]
+    }
+
+    set squares [dict create]
+    foreach corner $corners {
+        dict set squares $corner 0.0
+    }
+    foreach {source leaf patterns} $mismatch_sources {
+        set case [schematic_copy mismatch_$source]
+        foreach other $leaves {
+            set netlist [file join $case design $other.spice]
+            if {$other ne $leaf} {
+                cases::write_file $netlist [cases::quiet_mismatch [cases::read_file $netlist]]
+            } elseif {$patterns ne "*"} {
+                set text [cases::quiet_devices [cases::read_file $netlist] $patterns]
+                cases::write_file $netlist "$text\n[cases::quiet_wrappers]\n"
+            }
+        }
+        set sigmas [mismatch_sigmas $case $folder $source $corners]
+        foreach corner $corners {
+            set sigma [dict get $sigmas $corner]
+            dict set squares $corner [expr {[dict get $squares $corner] + $sigma * $sigma}]
+            report [format "%-14s %-16s sigma %.3f mV, %5.1f %% of the whole in power" $corner $source $sigma \
+                [expr {100.0 * $sigma * $sigma / pow([dict get $whole $corner], 2)}]]
+        }
+    }
+    foreach corner $corners {
+        report [format "%-14s root sum of squares of the sources %.3f mV against %.3f mV for the whole" $corner \
+            [expr {sqrt([dict get $squares $corner])}] [dict get $whole $corner]]
+    }
+    close_summary mismatch_sources $start
 }
 
 target_$target

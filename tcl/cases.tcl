@@ -218,6 +218,90 @@ proc cases::scale_devices {text parameter factor devices} {
 # A run prints "BENCH CASE: name=value, ..." with CASE the corner and any --at
 # values. With samples, each value reads "low..high(sigma S)".
 
+# ------------------------------------------------------------------------------
+# Mismatch of one block alone
+# ------------------------------------------------------------------------------
+# The kit scales every device's mismatch by the parameter mismatch_factor, and
+# ngspice looks a parameter up from the subcircuit that places the device
+# first, so setting it to zero inside a leaf removes that leaf's mismatch and
+# leaves the rest.
+
+proc cases::quiet_mismatch {text} {
+    set lines [split $text \n]
+    lassign [find_statement $lines .subckt] first last
+    if {[regexp -line -nocase {^\s*\.param\s+mismatch_factor\y} $text]} {
+        error "quiet_mismatch: the netlist sets mismatch_factor already"
+    }
+    set lines [linsert $lines [expr {$last + 1}] ".param mismatch_factor=0"]
+    return [join $lines \n]
+}
+
+# Within one leaf, the devices outside a group are moved onto wrappers of the
+# kit's devices that set the parameter to zero. signoff wants every
+# subcircuit that a leaf places in the leaf's own file, so the wrappers are
+# appended to it.
+namespace eval cases {
+    variable quiet_models {
+        sky130_fd_pr__nfet_01v8   {d g s b} {w l nf ad as pd ps}
+        sky130_fd_pr__pfet_01v8   {d g s b} {w l nf ad as pd ps}
+        sky130_fd_pr__res_high_po {p n b}   {w l}
+    }
+}
+
+proc cases::quiet_devices {text keep} {
+    variable quiet_models
+    if {![llength $keep]} {
+        error "quiet_devices: no devices to keep"
+    }
+    set matched [dict create]
+    set result {}
+    foreach line [split $text \n] {
+        set words [regexp -inline -all {\S+} $line]
+        set name [lindex $words 0]
+        if {[string match -nocase x* $name]} {
+            set kept 0
+            foreach pattern $keep {
+                if {[string match $pattern $name]} {
+                    set kept 1
+                    dict set matched $pattern 1
+                }
+            }
+            if {!$kept} {
+                set model [lsearch -inline -glob $words sky130_fd_pr__*]
+                if {$model eq ""} {
+                    error "quiet_devices: $name names no kit device on its first line"
+                }
+                if {$model ni [lmap {known - -} $quiet_models {set known}]} {
+                    error "quiet_devices: $name is a $model, which has no quiet wrapper"
+                }
+                set line [regsub -- "\\m$model\\M" $line [string map {sky130_fd_pr__ quiet_} $model]]
+            }
+        }
+        lappend result $line
+    }
+    foreach pattern $keep {
+        if {![dict exists $matched $pattern]} {
+            error "quiet_devices: no device matches $pattern"
+        }
+    }
+    return [join $result \n]
+}
+
+proc cases::quiet_wrappers {} {
+    variable quiet_models
+    set lines {}
+    foreach {model pins parameters} $quiet_models {
+        set defaults [lmap parameter $parameters {expr {$parameter in {w l nf} ? "$parameter=1" : "$parameter=0"}}]
+        set values [lmap parameter $parameters {format "%s={%s}" $parameter $parameter}]
+        lappend lines \
+            ".subckt [string map {sky130_fd_pr__ quiet_} $model] $pins $defaults" \
+            ".param mismatch_factor=0" \
+            "XQ $pins $model $values" \
+            ".ends"
+    }
+    return [join $lines \n]
+}
+
 proc cases::bench_lines {text bench} {
     return [regexp -all -inline -line "^[string map {. \\.} $bench] (\[^:\]+): (.*)\$" $text]
 }

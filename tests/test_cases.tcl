@@ -78,6 +78,60 @@ test insert_offset-2.6 {empty netlist} -body {
 } -returnCodes error -match glob -result {*no statement XAMP*}
 
 # ------------------------------------------------------------------------------
+# quiet_mismatch
+# ------------------------------------------------------------------------------
+
+test quiet_mismatch-1.1 {parameter placed after the subcircuit line} -body {
+    lrange [split [cases::quiet_mismatch [case scale_amp.spice]] \n] 4 6
+} -result {{.subckt amp VDD VSS OUT PB} {.param mismatch_factor=0} {XM5 OUT S1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6}}
+
+test quiet_mismatch-1.2 {parameter placed after a continued subcircuit line} -body {
+    cases::quiet_mismatch ".subckt amp A B\n+ C D\nR1 A B 1k\n.ends amp"
+} -result ".subckt amp A B\n+ C D\n.param mismatch_factor=0\nR1 A B 1k\n.ends amp"
+
+test quiet_mismatch-2.1 {no subcircuit} -body {
+    cases::quiet_mismatch "R1 A B 1k\n"
+} -returnCodes error -match glob -result {*no statement .subckt*}
+
+test quiet_mismatch-2.2 {two subcircuits} -body {
+    cases::quiet_mismatch ".subckt a X\n.ends a\n.subckt b X\n.ends b\n"
+} -returnCodes error -match glob -result {*occurs 2 times*}
+
+test quiet_mismatch-2.3 {parameter already set} -body {
+    cases::quiet_mismatch ".subckt a X\n.param mismatch_factor=0\n.ends a\n"
+} -returnCodes error -match glob -result {*already*}
+
+test quiet_devices-1.1 {devices outside the group moved onto wrappers} -body {
+    set text [cases::quiet_devices [case scale_amp.spice] {XM6 XM8}]
+    list [lindex [line_of $text XM5] 5] [lindex [line_of $text XM6] 5] \
+        [lindex [line_of $text XM7] 5] [lindex [line_of $text XM8] 5]
+} -result {quiet_nfet_01v8 sky130_fd_pr__pfet_01v8 quiet_pfet_01v8 sky130_fd_pr__pfet_01v8} \
+  -cleanup {unset -nocomplain text}
+
+test quiet_devices-1.2 {a glob keeps several devices, continuation kept} -body {
+    set text [cases::quiet_devices [case scale_amp.spice] {XM[67]}]
+    list [lindex [line_of $text XM5] 5] [lindex [line_of $text XM7] 5] [string match "*+ pd=164.6*" $text]
+} -result {quiet_nfet_01v8 sky130_fd_pr__pfet_01v8 1} -cleanup {unset -nocomplain text}
+
+test quiet_devices-2.1 {a pattern that matches nothing} -body {
+    cases::quiet_devices [case scale_amp.spice] {XM9}
+} -returnCodes error -match glob -result {*no device matches XM9*}
+
+test quiet_devices-2.2 {a device with no wrapper} -body {
+    cases::quiet_devices ".subckt a X Y\nXC X Y sky130_fd_pr__cap_mim_m3_1 w=30 l=30\nXR X Y 0 sky130_fd_pr__res_high_po w=1.41 l=29\n.ends a" {XR}
+} -returnCodes error -match glob -result {*cap_mim_m3_1, which has no quiet wrapper*}
+
+test quiet_devices-2.3 {nothing to keep} -body {
+    cases::quiet_devices [case scale_amp.spice] {}
+} -returnCodes error -match glob -result {*no devices to keep*}
+
+test quiet_wrappers-1.1 {wrapper passes every parameter and zeroes the mismatch} -body {
+    set lines [split [cases::quiet_wrappers] \n]
+    lrange $lines 0 3
+} -result {{.subckt quiet_nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0} {.param mismatch_factor=0} {XQ d g s b sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} ad={ad} as={as} pd={pd} ps={ps}} .ends} \
+  -cleanup {unset -nocomplain lines}
+
+# ------------------------------------------------------------------------------
 # scale_devices
 # ------------------------------------------------------------------------------
 # w 80 to 60 with nf 8: ad and as 23.2 to 17.4, pd and ps 164.6 - 40 = 124.6.
