@@ -291,7 +291,42 @@ Unless noted, the figures below come from the CI run of commit 052f629 on 2026-1
 
 The typical column is tt at PTAT 8 where the row runs at several codes. The start-up typical is the fast ramp from zero at tt and -40 C. The wake-up is dominated by the count, because READY rises 3 + COUNT cycles after the last rise of STARTED.
 
-4.2 Every figure of the sign-off run
+4.2 Mismatch
+------------
+
+VREF before trim spreads with a sigma of 4.34 mV over the 30 fixed-seed samples at tt of the CI run, against the limit of 5 mV. In the long runs of Corvane long runs, section 9 (commit 0ce4a5c, which holds this circuit), 300 samples gave 4.28 mV at tt and 4.75 mV at ss with the core and the OTA extracted. The table gives the spread of each source alone at tt, on the schematic, where the whole macro gave 4.09 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Sigma at VREF
+     - Share of the variance
+   * - OTA
+     - 3.50 mV
+     - 73 %
+   * - Mirrors MP1 to MP3
+     - 1.90 mV
+     - 22 %
+   * - R1 strings
+     - 1.72 mV
+     - 18 %
+   * - Weak-inversion pair
+     - 0.75 mV
+     - 3 %
+   * - R2 and its taps
+     - 0.45 mV
+     - 1 %
+   * - R0 and its switches
+     - 0.30 mV
+     - 0.5 %
+   * - Start-up and power-down stage
+     - below 0.001 mV
+     - 0 %
+
+The shares add up to about 118 %, and the cause of the excess was not examined. The output trim reaches about 35 mV below and 27 mV above the reset code 4, against a 3-sigma spread of about 14 mV at ss.
+
+4.3 Every figure of the sign-off run
 ------------------------------------
 
 Every figure that the rows of the specification judged in the CI run of commit 052f629, at each corner and code, is listed in Corvane electrical characteristics, which doc/characteristics.tcl generated from that run.
@@ -564,7 +599,7 @@ The following were not run, or were run only in part, on this revision.
 
 * The start-up block and the power-down stage are not drawn. They are simulated as schematic, and the wires between the blocks carry estimated loads.
 * Extraction is capacitance only. Wire resistance and inductance are not extracted.
-* Mismatch is judged on 30 fixed-seed samples at tt. The 300-sample run (`make mismatch300`) was not run to the end on this circuit, and the contribution of each mismatch source was not computed.
+* Mismatch is judged on 30 fixed-seed samples at tt in CI. The 300-sample runs of section 4.2 are long runs outside CI, and the contribution of each source was found on the schematic only.
 * The output noise stretch row is missed at 124 to 139 uVrms against 100 uVrms, after three recorded attempts (Corvane design notes, section 3). The noise figure comes from .noise on the analog macro alone, so the clocked sequencer's noise is not included.
 * The VREF peak above 0.75 V after a 3 us PD pulse at -40 C and after a dip of VDD to 1.0 V at 125 C was not mended, and the cause of the PD-pulse case was not analysed. READY is low while either peak lasts.
 * The operating points of the loop, PSRR and power-down benches converge only through ngspice's transient fallback.

@@ -449,7 +449,7 @@ The least safe COUNT is 5 at ss and -40 C and 7 at ff and 125 C on this circuit,
 7. Mismatch, 300 samples
 ========================
 
-`make mismatch300` was not run on this commit (section 1). The only mismatch figures of this circuit are those of the 30 samples per corner of section 2, and the contribution of each source to the spread is not built.
+`make mismatch300` was not run on this commit (section 1). The only mismatch figures of this circuit are those of the 30 samples per corner of section 2. Section 9 gives 300 samples and the contribution of each source on the final circuit.
 
 8. Runs on the circuit of commit 98e71cf
 ========================================
@@ -493,3 +493,94 @@ The targets below were run once more on 2026-12-23, from commits 05c180c to 9104
      - 8
      - not finished
 
+9. Mismatch of the final circuit
+================================
+
+`make mismatch300` and `make mismatch_sources` were run on 2026-12-23 from commit 0ce4a5c, which holds the circuit of commit 98e71cf, at JOBS 4 each and side by side. Both take VREF at PTAT 8 and output code 4 after a wake-up from power-down, with fixed seeds 1 to 300.
+
+The table gives the spread of 300 samples of the whole macro, with the core and the OTA extracted (mismatch300) and with every block as schematic (the whole-macro run of mismatch_sources).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, sigma
+     - Extracted, range
+     - Tap offset sigma
+     - Schematic, sigma
+   * - tt_027C_1v80
+     - 4.28 mV
+     - 487.7 to 510.9 mV
+     - 0.53 mV
+     - 4.09 mV
+   * - ss_n40C_1v62
+     - 4.75 mV
+     - 496.9 to 521.8 mV
+     - 0.56 mV
+     - 4.48 mV
+
+The specification's limit of 5 mV is judged on 30 samples at tt, where CI reads 4.34 mV. At ss the 300 extracted samples come within 0.25 mV of the limit.
+
+mismatch_sources gives the spread of each source alone. In each run the kit's mismatch_factor is set to zero inside every other leaf, and inside the core the devices outside the source are placed through wrappers of the kit's devices that set it to zero, so the other devices keep their nominal values. The runs are on the schematic because the edit is made in the netlists. The share is the source's variance over that of the whole macro on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - tt, sigma
+     - tt, share
+     - ss, sigma
+     - ss, share
+   * - OTA
+     - every device of corvane_ota
+     - 3.50 mV
+     - 73.2 %
+     - 3.71 mV
+     - 68.6 %
+   * - Mirrors
+     - MP1 to MP3
+     - 1.90 mV
+     - 21.6 %
+     - 2.28 mV
+     - 25.9 %
+   * - R1 strings
+     - R1A and R1B
+     - 1.72 mV
+     - 17.7 %
+     - 2.01 mV
+     - 20.1 %
+   * - Weak-inversion pair
+     - MN1 and the eight MN2 units
+     - 0.75 mV
+     - 3.4 %
+     - 0.76 mV
+     - 2.8 %
+   * - R2 and its taps
+     - R2 units, tap select and its decoding
+     - 0.45 mV
+     - 1.2 %
+     - 0.46 mV
+     - 1.0 %
+   * - R0 and its switches
+     - R0 units and the PTAT switches
+     - 0.30 mV
+     - 0.5 %
+     - 0.24 mV
+     - 0.3 %
+   * - Start-up
+     - every device of corvane_startup
+     - 0.001 mV
+     - 0.0 %
+     - 0.000 mV
+     - 0.0 %
+   * - Power-down stage
+     - every device of corvane_pd
+     - 0.001 mV
+     - 0.0 %
+     - 0.000 mV
+     - 0.0 %
+
+The root sum of squares of the sources is 4.44 mV at tt and 4.88 mV at ss, against 4.09 and 4.48 mV for the whole macro, so the shares add up to about 118% rather than 100%. The cause of the difference was not examined. The OTA gives most of the spread, 3.5 mV against the 2.2 mV of the mismatch budget (Corvane architecture, section 4), and the mirrors and the R1 strings come next. The mismatch of the start-up and of the power-down stage moves VREF by less than 1 uV.
+
+The two targets took 11 minutes (mismatch300, 600 samples extracted) and 26.8 minutes (mismatch_sources, 9 runs of 600 samples on the schematic) on this machine.

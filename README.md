@@ -8,7 +8,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation, the electrical 
 
 ## 1. Sign-off
 
-`.ci/run` on a clean clone of commit 052f629 ended in SIGNOFF PASS on each of the three configurations: signoff/corvane.toml (every row of the specification, with the core and the OTA extracted, the model, the sequencer's testbench, reset test and flow, and the four planted faults), signoff/corvane_core.toml and signoff/corvane_ota.toml (DRC, LVS, their own rows and the layout fault). The output noise stretch row, which gates nothing, is missed at 124 to 139 uVrms against 100 uVrms after three recorded attempts, and it stays in signoff/pending with the part not built, the per-source mismatch contributions of the 300-sample long run. The datasheet gives the figures of that run.
+`.ci/run` on a clean clone of commit 052f629 ended in SIGNOFF PASS on each of the three configurations: signoff/corvane.toml (every row of the specification, with the core and the OTA extracted, the model, the sequencer's testbench, reset test and flow, and the four planted faults), signoff/corvane_core.toml and signoff/corvane_ota.toml (DRC, LVS, their own rows and the layout fault). The output noise stretch row, which gates nothing, is missed at 124 to 139 uVrms against 100 uVrms after three recorded attempts, and it stays in signoff/pending. The datasheet gives the figures of that run.
 
 ## 2. Files
 
@@ -41,7 +41,8 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 | `make layout` | runs each script in layout/ through Magic into build/layout (GDS, .mag and the core's centroid offsets) |
 | `make pictures` | renders each drawn cell to doc/CELL.png through KLayout's Python module |
 | `make plots SPEC=... RUN=...` | draws the datasheet's plots and writes its characteristics table from the spec folder of one sign-off run (build/signoff/corvane/spec after `make test`), naming the run |
-| `make mismatch300` | wakes 300 mismatch samples from power-down at each corner, outside CI |
+| `make mismatch300` | wakes 300 mismatch samples from power-down at tt and ss, outside CI |
+| `make mismatch_sources` | 300 samples at tt and ss of each mismatch source alone (the OTA, the mirrors, the pair, each resistor string with its switches, the start-up and the power-down stage), on the schematic, outside CI |
 | `make startup_offsets` | start-up with the OTA offset forced to plus and minus 3 sigma, at PTAT 0 and 15, ss at -40 C and ff at 125 C, outside CI |
 | `make crossings` | wake-up, loop and power-down at the crossing corners of runs/long.toml, outside CI |
 | `make trimlines` | line regulation at PTAT 0 and 15 and output codes 0 and 7, ss at -40 C and ff at 125 C, outside CI |
