@@ -449,7 +449,7 @@ The least rejection lies near 300 kHz, above the loop crossover, where the loop 
 6.3 Noise
 ---------
 
-The output noise from 10 Hz to 100 kHz is 130 uVrms at tt, 124 uVrms at ss and 139 uVrms at ff, from .noise of the analog macro with the 2 pF load (the CI run of commit 052f629). It misses the stretch row of 100 uVrms. The density is about 4 uV/sqrt(Hz) at 10 Hz, falling to about 0.4 uV/sqrt(Hz) above 10 kHz. The OTA's input pair, load and sinks give most of it.
+The output noise from 10 Hz to 100 kHz is 130 uVrms at tt, 124 uVrms at ss and 139 uVrms at ff, from .noise of the analog macro with the 2 pF load (the CI run of commit 052f629). It misses the stretch row of 100 uVrms. The density is about 4 uV/sqrt(Hz) at 10 Hz, falling to about 0.4 uV/sqrt(Hz) above 10 kHz. The noise bench ranks devices of the OTA first among its per-device contributions, and the design notes (section 3) give the split of an earlier run.
 
 .. image:: noise.png
 
@@ -603,7 +603,7 @@ The following were not run, or were run only in part, on this revision.
 * The output noise stretch row is missed at 124 to 139 uVrms against 100 uVrms, after three recorded attempts (Corvane design notes, section 3). The noise figure comes from .noise on the analog macro alone, so the clocked sequencer's noise is not included.
 * The VREF peak above 0.75 V after a 3 us PD pulse at -40 C and after a dip of VDD to 1.0 V at 125 C was not mended, and the cause of the PD-pulse case was not analysed. READY is low while either peak lasts.
 * The operating points of the loop, PSRR and power-down benches converge only through ngspice's transient fallback.
-* In the trim bench of the same run, VREF at ss, 1.80 V and 40 C lies about 0.9 mV below the curve through its neighbours (the dip in the dashed ss curve of the trim plot in section 3.3). Its cause was not examined, and the TC at that supply is taken with it.
+* In the trim bench of the CI run of commit 052f629, VREF at ss, 1.80 V and 40 C lies about 0.9 mV below the curve through its neighbours (the dip in the dashed ss curve of the trim plot in section 3.3). Its cause was not examined, and the TC at that supply is taken with it.
 * The crossing corners of the long runs (slow and cold, fast and hot at low supply, resistors against transistors) were run on the circuit of commit 98e71cf for the start-up offsets, crossings, trim lines, slew and count targets (Corvane long runs, section 8), not in CI.
 * The model is compared with the transistors on VREF across temperature at the corner supply. Its line term is fitted at 27 C alone, and its start-up is two poles fitted to one transistor wake-up at PTAT 8, which does not reproduce the STARTED glitch or the VREF peaks of section 5.
 * The sequencer's GDS from the stock flow was not checked by DRC or LVS, its tie cell was not given the placement padding that the kit's npc.2 rule can need, and both of its timing corners were read with the flow's one SPEF at nominal RC. The asynchronous clear is timed against a 200 ns bound from PD and STARTED.
