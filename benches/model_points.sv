@@ -8,13 +8,13 @@
 // power-down into the first point, and each later point is held for WAIT_US
 // before VREF is printed, so the printed value is the model's own output.
 module model_points #(
-    parameter real VGS_27     = 0.58,
-    parameter real VGS_SLOPE  = -1.2e-3,
-    parameter real VGS_CURVE  = 0.0,
-    parameter real SLOPE_N    = 1.3,
-    parameter real N_SLOPE    = 0.0,
-    parameter real N_CURVE    = 0.0,
-    parameter real LINE       = 0.0,
+    parameter real VGS_27     = 0.423131,
+    parameter real VGS_SLOPE  = -1.04234e-3,
+    parameter real VGS_CURVE  = 1.67981e-7,
+    parameter real SLOPE_N    = 1.79691,
+    parameter real N_SLOPE    = -2.20617e-4,
+    parameter real N_CURVE    = 1.44725e-6,
+    parameter real LINE       = 2.12659e-3,
     parameter real VDD_FIT    = 1.8,
     parameter real WAIT_US    = 100.0
 );

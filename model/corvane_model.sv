@@ -9,27 +9,30 @@
 // Resistances are in units of one res_high_po segment, so the resistor TC and
 // its corner spread cancel. VGS is the diode voltage of MN1 at its operating
 // current. VGS and n are parabolas about 27 C, because the slope factor of the
-// weak-inversion pair falls with temperature and bends the PTAT term. The defaults are the fit of the extracted core and OTA at tt, 27 C
-// and 1.8 V; the model testbench fits them again at its own corner.
+// weak-inversion pair falls with temperature and bends the PTAT term.
+//
+// The defaults are the model bench's fit of the extracted core and OTA at tt,
+// 27 C and 1.8 V in the CI run of commit 052f629. The bench fits them again at
+// each corner. VDD_RUN is a set value, not a fitted one.
 
 module corvane_model #(
     // static fit
-    parameter real VGS_27      = 0.5800,     // V at 27 C
-    parameter real VGS_SLOPE   = -1.20e-3,   // V/K
-    parameter real VGS_CURVE   = 0.0,        // V/K^2
-    parameter real SLOPE_N     = 1.30,
-    parameter real N_SLOPE     = 0.0,        // relative change of n, 1/K
-    parameter real N_CURVE     = 0.0,        // 1/K^2
-    parameter real LINE        = 0.0,        // 1/V
-    parameter real VDD_FIT     = 1.80,       // V
+    parameter real VGS_27       = 0.423131,   // V at 27 C
+    parameter real VGS_SLOPE    = -1.04234e-3, // V/K
+    parameter real VGS_CURVE    = 1.67981e-7, // V/K^2
+    parameter real SLOPE_N      = 1.79691,
+    parameter real N_SLOPE      = -2.20617e-4, // relative change of n, 1/K
+    parameter real N_CURVE      = 1.44725e-6, // 1/K^2
+    parameter real LINE         = 2.12659e-3, // 1/V
+    parameter real VDD_FIT      = 1.80,       // V
 
     // start-up and power-down
-    parameter real STARTED_US  = 4.0,        // PD falling to STARTED
-    parameter real RELEASE     = 0.80,       // VREF / final at STARTED
-    parameter real SETTLE_US   = 3.0,        // STARTED to within 0.5%
-    parameter real DISCHARGE_NS = 50.0,      // time constant with PD high
-    parameter real VDD_RUN     = 1.30,       // brown-out release_level
-    parameter real STEP_NS     = 10.0
+    parameter real STARTED_US   = 2.986,      // PD falling to the last rise of STARTED
+    parameter real RELEASE      = 0.576,      // VREF / final at STARTED
+    parameter real SETTLE_US    = 3.947,      // STARTED to within 0.5%
+    parameter real DISCHARGE_NS = 11.1,       // time constant with PD high
+    parameter real VDD_RUN      = 1.30,       // brown-out, STARTED falls below
+    parameter real STEP_NS      = 10.0
 ) (
     input  real        VDD,
     input  real        TEMP,
