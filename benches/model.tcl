@@ -32,7 +32,7 @@ set line_supplies [lsort -real -unique [list 1.62 $supply 1.98]]
 foreach vdd $line_supplies {
     lappend fit_points [list 8 4 $vdd $line_temp]
 }
-set fit_vrefs [points::simulate model fit $fit_points $folder]
+set fit_vrefs [points::simulate model fit $folder $fit_points]
 
 set low {}
 set high {}
@@ -50,54 +50,18 @@ set parameters [model_fit::fit $fit_temps $low $high $line_supplies $line_vrefs 
 # Model runs in Icarus
 # ------------------------------------------------------------------------------
 set simulator [file join $folder model_points.vvp]
-set command [list iverilog -g2012 -s model_points -o $simulator]
-dict for {name value} $parameters {
-    lappend command -Pmodel_points.$name=$value
-}
-lappend command [file join $root model corvane_model.sv] [file join $root benches model_points.sv]
-if {[catch {exec {*}$command 2>@1} message]} {
-    error "model: iverilog failed: $message"
-}
+model_fit::compile $root $simulator $parameters model
 
 proc run_model {name points} {
     global folder simulator
-    set path [file join $folder $name.txt]
-    set channel [open $path w]
-    foreach point $points {
-        puts $channel [join $point " "]
-    }
-    close $channel
-    if {[catch {exec vvp -n $simulator +points=$path 2>@1} text]} {
-        error "model: the model run $name failed: $text"
-    }
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $text
-    close $channel
-    return [model_fit::read_points $text [llength $points] "model: $name"]
+    model_fit::run_points $simulator [file join $folder $name.txt] $points "model: $name"
 }
 
 # ------------------------------------------------------------------------------
 # Best codes from the model
 # ------------------------------------------------------------------------------
-set codes {}
-set points {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend codes $code
-    foreach temp $temps {
-        lappend points [list $code 4 $supply $temp]
-    }
-}
-set vrefs [run_model search $points]
-set tcs {}
-foreach code $codes {
-    set first [expr {$code * [llength $temps]}]
-    lappend tcs [measure::box_tc $temps [lrange $vrefs $first [expr {$first + [llength $temps] - 1}]] 20]
-}
-set ptat [measure::best_code $codes $tcs]
-
-set outputs {0 1 2 3 4 5 6 7}
-set points [lmap trim $outputs {list $ptat $trim $supply 20}]
-set trim [measure::nearest_code $outputs [run_model output $points] $target]
+set ptat [points::best_ptat [list run_model search] $temps $supply]
+set trim [lindex [points::best_output [list run_model output] $ptat $supply $target] 0]
 
 # ------------------------------------------------------------------------------
 # Comparison on points the fit did not use
@@ -113,7 +77,7 @@ foreach code {0 15} {
         }
     }
 }
-set transistors [points::simulate model compare $points $folder]
+set transistors [points::simulate model compare $folder $points]
 set model [run_model compare $points]
 
 set errors [lmap measured $transistors modelled $model {expr {1000.0 * abs($modelled - $measured)}}]

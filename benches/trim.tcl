@@ -18,36 +18,16 @@ points::prepare $folder
 # ------------------------------------------------------------------------------
 # PTAT code by box TC at the corner supply
 # ------------------------------------------------------------------------------
-set codes {}
-set points {}
-for {set code 0} {$code < 16} {incr code} {
-    lappend codes $code
-    foreach temp $temps {
-        lappend points [list $code 4 $supply $temp]
-    }
-}
-set vrefs [points::simulate trim ptat_search $points $folder]
-set tcs {}
-foreach code $codes {
-    set first [expr {$code * [llength $temps]}]
-    set curve [lrange $vrefs $first [expr {$first + [llength $temps] - 1}]]
-    lappend tcs [measure::box_tc $temps $curve 20]
-}
-set ptat [measure::best_code $codes $tcs]
+set ptat [points::best_ptat [list points::simulate trim ptat_search $folder] $temps $supply]
 puts [format "ptat_code = %d" $ptat]
 
 # ------------------------------------------------------------------------------
 # Output code nearest 0.5 V at 20 C
 # ------------------------------------------------------------------------------
-set outputs {0 1 2 3 4 5 6 7}
-set points {}
-foreach trim $outputs {
-    lappend points [list $ptat $trim $supply 20]
-}
-set vrefs [points::simulate trim output_search $points $folder]
-set trim [measure::nearest_code $outputs $vrefs $target]
+lassign [points::best_output [list points::simulate trim output_search $folder] $ptat $supply $target] \
+    trim vref_trimmed
 puts [format "trim_code = %d" $trim]
-puts [format "vref_trimmed_v = %.5f" [lindex $vrefs $trim]]
+puts [format "vref_trimmed_v = %.5f" $vref_trimmed]
 
 # ------------------------------------------------------------------------------
 # TC over supplies and line over temperatures
@@ -59,7 +39,7 @@ foreach vdd $supplies {
         lappend points [list $ptat $trim $vdd $temp]
     }
 }
-set vrefs [points::simulate trim trimmed $points $folder]
+set vrefs [points::simulate trim trimmed $folder $points]
 
 # curves kept for the datasheet
 set channel [open [file join $folder trimmed.txt] w]

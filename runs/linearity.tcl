@@ -62,13 +62,8 @@ foreach corner $corners {
     set supply [dict get $parameters VDD_FIT]
 
     set simulator [file join $folder $corner.vvp]
-    set command [list iverilog -g2012 -s model_points -o $simulator]
-    foreach name {VGS_27 VGS_SLOPE VGS_CURVE SLOPE_N N_SLOPE N_CURVE LINE VDD_FIT} {
-        lappend command -Pmodel_points.$name=[dict get $parameters $name]
-    }
-    lappend command -Pmodel_points.WAIT_US=20.0
-    lappend command [file join $root model corvane_model.sv] [file join $root benches model_points.sv]
-    exec {*}$command 2>@1
+    set static [dict filter $parameters key VGS_27 VGS_SLOPE VGS_CURVE SLOPE_N N_SLOPE N_CURVE LINE VDD_FIT]
+    model_fit::compile $root $simulator [dict replace $static WAIT_US 20.0] "linearity: $corner"
 
     set points {}
     for {set ptat 0} {$ptat < 16} {incr ptat} {
@@ -78,12 +73,7 @@ foreach corner $corners {
             }
         }
     }
-    set path [file join $folder $corner.txt]
-    set channel [open $path w]
-    puts $channel [join [lmap point $points {join $point " "}] \n]
-    close $channel
-    set text [exec vvp -n $simulator +points=$path 2>@1]
-    set vrefs [model_fit::read_points $text [llength $points] "linearity: $corner"]
+    set vrefs [model_fit::run_points $simulator [file join $folder $corner.txt] $points "linearity: $corner"]
 
     set index 0
     foreach point $points {

@@ -131,6 +131,37 @@ proc model_fit::fit {temps low high supplies line_vrefs fit_supply} {
         VDD_FIT    $fit_supply
 }
 
+# ------------------------------------------------------------------------------
+# Model runs in Icarus
+# ------------------------------------------------------------------------------
+# benches/model_points.sv is compiled with the parameters given, then reads one
+# point {ptat trim vdd temp} a line and prints the model's VREF for each.
+
+proc model_fit::compile {root simulator parameters who} {
+    set command [list iverilog -g2012 -s model_points -o $simulator]
+    dict for {name value} $parameters {
+        lappend command -Pmodel_points.$name=$value
+    }
+    lappend command [file join $root model corvane_model.sv] [file join $root benches model_points.sv]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "$who: iverilog failed: $message"
+    }
+}
+
+# The points go to path and the run's output beside it, as a .log file.
+proc model_fit::run_points {simulator path points who} {
+    set channel [open $path w]
+    puts $channel [join [lmap point $points {join $point " "}] \n]
+    close $channel
+    if {[catch {exec vvp -n $simulator +points=$path 2>@1} text]} {
+        error "$who: the model run failed: $text"
+    }
+    set channel [open [file rootname $path].log w]
+    puts $channel $text
+    close $channel
+    return [read_points $text [llength $points] $who]
+}
+
 # "point N VREF" lines of a model run, in order, one for each point
 proc model_fit::read_points {text count who} {
     set values {}

@@ -13,11 +13,11 @@ proc points::bit_level {code bit vdd} {
 # ------------------------------------------------------------------------------
 # Deck and run
 # ------------------------------------------------------------------------------
-# One ngspice run takes a list of points {ptat trim vdd temp} and returns VREF
-# for each. The logic supply follows VDD, because the trim switch gates sit at
+# One ngspice run takes a list of points {ptat trim vdd temp}, last so that the
+# procedure can be called as a command prefix, and returns VREF for each. The logic supply follows VDD, because the trim switch gates sit at
 # the logic level. Every point must reach the running state.
 
-proc points::simulate {who name points folder} {
+proc points::simulate {who name folder points} {
     global env
     set root [pwd]
 
@@ -94,6 +94,39 @@ proc points::simulate {who name points folder} {
         lappend vrefs [dict get $results $number]
     }
     return $vrefs
+}
+
+# ------------------------------------------------------------------------------
+# Code searches
+# ------------------------------------------------------------------------------
+# simulate is a command prefix that takes a list of points and returns VREF
+# for each, from the transistors or from the model.
+
+# PTAT code of the least box TC at output code 4
+proc points::best_ptat {simulate temps supply} {
+    set codes {}
+    set points {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes $code
+        foreach temp $temps {
+            lappend points [list $code 4 $supply $temp]
+        }
+    }
+    set vrefs [{*}$simulate $points]
+    set tcs {}
+    foreach code $codes {
+        set first [expr {$code * [llength $temps]}]
+        lappend tcs [measure::box_tc $temps [lrange $vrefs $first [expr {$first + [llength $temps] - 1}]] 20]
+    }
+    return [measure::best_code $codes $tcs]
+}
+
+# output code nearest the target at 20 C, and its VREF
+proc points::best_output {simulate ptat supply target} {
+    set outputs {0 1 2 3 4 5 6 7}
+    set vrefs [{*}$simulate [lmap trim $outputs {list $ptat $trim $supply 20}]]
+    set trim [measure::nearest_code $outputs $vrefs $target]
+    return [list $trim [lindex $vrefs $trim]]
 }
 
 # The kit's models need ngspice in its HSA mode, and each run folder carries

@@ -150,18 +150,13 @@ proc run_model {points parameters} {
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set folder [file join $base corvane-model-[pid]-[clock clicks]]
     file mkdir $folder
-    set command [list iverilog -g2012 -s model_points -o [file join $folder model.vvp]]
-    dict for {name value} $parameters {
-        lappend command -Pmodel_points.$name=$value
+    set simulator [file join $folder model.vvp]
+    try {
+        model_fit::compile $root $simulator $parameters test
+        return [model_fit::run_points $simulator [file join $folder points.txt] $points test]
+    } finally {
+        file delete -force $folder
     }
-    lappend command [file join $root model corvane_model.sv] [file join $root benches model_points.sv]
-    exec {*}$command 2>@1
-    set channel [open [file join $folder points.txt] w]
-    puts $channel [join [lmap point $points {join $point " "}] \n]
-    close $channel
-    set text [exec vvp -n [file join $folder model.vvp] +points=[file join $folder points.txt] 2>@1]
-    file delete -force $folder
-    model_fit::read_points $text [llength $points] model
 }
 
 set sample [dict create VGS_27 0.42 VGS_SLOPE -1.0e-3 VGS_CURVE 2e-7 SLOPE_N 1.8 \
