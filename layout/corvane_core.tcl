@@ -14,10 +14,6 @@ file delete -force corvane_core.mag
 # ------------------------------------------------------------------------------
 # Device shapes
 # ------------------------------------------------------------------------------
-# Rings carry first metal on their left side only, so stubs can cross the rest.
-
-set ring {guard 1 botc 0 viagl 100}
-
 array set shape [list \
     mirror  [list pfet sky130_fd_pr__pfet_01v8 w 10  l 16   nf 1  {*}$ring] \
     pair    [list nfet sky130_fd_pr__nfet_01v8 w 10  l 2    nf 12 {*}$ring] \
@@ -29,25 +25,6 @@ array set shape [list \
     r1      [list res  sky130_fd_pr__res_high_po_1p41 w 1.41 l 29 nx 44 guard 1 viagl 100] \
     r0      [list res  sky130_fd_pr__res_high_po_1p41 w 1.41 l 29 nx 24 guard 1 viagl 100] \
     r2      [list res  sky130_fd_pr__res_high_po_1p41 w 1.41 l 29 nx 51 guard 1 viagl 100]]
-
-# Offsets of the generated geometry from the cell origin, in um
-set res_pitch     1.89
-set res_end       2.05
-set diff_shift    {nfet 0.155 pfet 0.18}
-set gate_contact  {nfet 0.275 pfet 0.32}
-
-# ------------------------------------------------------------------------------
-# Wiring grid
-# ------------------------------------------------------------------------------
-# Terminals reach second-metal tracks on first-metal stubs, in a channel above
-# and below each row. Spines on third metal join the channels at the right.
-
-set track_pitch  0.56
-set track_half   0.16
-set channel_gap  0.5
-set spine_pitch  0.8
-set spine_half   0.2
-set row_space    0.6
 
 # ------------------------------------------------------------------------------
 # Resistor chains
@@ -162,55 +139,18 @@ lappend row {mirror VDD VDD VDD VDD {}}
 lappend rows [list 0 $row]
 
 # ------------------------------------------------------------------------------
-# Generated cells
+# Placement
 # ------------------------------------------------------------------------------
 
-proc generate {name} {
-    global shape cell bounds turn
-    set generator [lindex $shape($name) 1]
-    set cell($name) [magic::gencell_makecell sky130::$generator {*}[lrange $shape($name) 2 end]]
-    load corvane_scratch
-    getcell $cell($name) {*}$turn($name) child 0 0 parent 0 0
-    set bounds($name) [lmap value [box values] {expr {$value * 0.005}}]
-}
-
-load corvane_scratch
-snap internal
-foreach name [array names shape] {
-    set turn($name) {}
-    generate $name
-}
+generate_all
 
 # The edge rail is one pair finger turned a quarter, as long as a pair row.
 lassign $bounds(edge) x0 y0 x1 y1
 set rail_w [expr {round(([row_width 1.5 {edge pair pair pair edge}] - ($y1 - $y0 - 10)) * 100) / 100.0}]
 set shape(rail) [list nfet sky130_fd_pr__nfet_01v8 w $rail_w l 2 nf 1 {*}$ring]
 set turn(rail) 90
+set terminal_proc(rail) rail_terminals
 generate rail
-
-# ------------------------------------------------------------------------------
-# Terminals
-# ------------------------------------------------------------------------------
-# A terminal is {side x y net}, with y taken from the row bottom until the
-# channel heights are known.
-
-proc res_terminals {name units cx cy} {
-    global shape bounds res_pitch res_end
-    set l  [dict get [lrange $shape($name) 2 end] l]
-    set nx [llength $units]
-    set terminals {}
-    set index 0
-    foreach unit $units {
-        lassign $unit top bottom
-        set x [expr {$cx + ($index - ($nx - 1) / 2.0) * $res_pitch}]
-        lappend terminals [list top $x [expr {$cy + $l / 2.0 + $res_end - 0.3}] $top]
-        lappend terminals [list bottom $x [expr {$cy - $l / 2.0 - $res_end + 0.3}] $bottom]
-        incr index
-    }
-    lassign $bounds($name) x0 y0
-    lappend terminals [list bottom [expr {$cx + $x0 + 0.265}] [expr {$cy + $y0 + 0.6}] VSS]
-    return $terminals
-}
 
 # Magic turns a cell a quarter clockwise, so (x, y) goes to (y, -x). The drain
 # stripe then lies along the top, the source along the bottom and the gate
@@ -225,44 +165,7 @@ proc rail_terminals {cx cy} {
         [list top [expr {$cx + $gate}] $cy VSS]
 }
 
-# Rows are centred on one vertical axis.
-set widest 0.0
-foreach entry $rows {
-    set widest [expr {max($widest, [row_width {*}$entry])}]
-}
-
-set row_index 0
-set placed {}
-foreach entry $rows {
-    lassign $entry gap items
-    set x [snap_um [expr {($widest - [row_width $gap $items]) / 2.0}]]
-    set height 0.0
-    set terminals {}
-    foreach item $items {
-        set name [lindex $item 0]
-        lassign $bounds($name) x0 y0 x1 y1
-        set cx [expr {$x - $x0}]
-        set cy [expr {-$y0}]
-        if {$name eq "rail"} {
-            lappend terminals {*}[rail_terminals $cx $cy]
-        } elseif {[lindex $shape($name) 0] eq "res"} {
-            lappend terminals {*}[res_terminals $name [lindex $item 1] $cx $cy]
-        } else {
-            lassign $item name drain gate source bulk tag
-            lappend terminals {*}[mos_terminals $name $drain $gate $source $bulk $cx $cy]
-            if {$tag ne ""} {
-                lappend tagged($tag) [list $row_index $cx $cy]
-            }
-        }
-        lappend placed [list $row_index $cell($name) $turn($name) $cx $cy]
-        set x [expr {$x + $x1 - $x0 + $gap}]
-        set height [expr {max($height, $y1 - $y0)}]
-    }
-    set row_height($row_index) $height
-    set row_terminals($row_index) $terminals
-    incr row_index
-}
-set row_count $row_index
+set row_count [place_rows $rows]
 
 # ------------------------------------------------------------------------------
 # Nets and tracks
@@ -274,135 +177,21 @@ set ports {VDD VSS VG TAPA TAPB VREF PTAT3 PTAT2 PTAT1 PTAT0 TRIM2 TRIM1 TRIM0}
 set probes {VA VB VN}
 set left_nets {TAPA TAPB}
 
-set right_edge $widest
-for {set row 0} {$row < $row_count} {incr row} {
-    foreach terminal $row_terminals($row) {
-        lassign $terminal side x y net
-        dict lappend channel_nets "$row $side" $net $x
-        dict set net_channels $net "$row $side" 1
-    }
-}
-set left_edge -1.0
-set spine_start [expr {$right_edge + 2.0}]
-
-set spine_nets {}
-foreach net [lsort [dict keys $net_channels]] {
-    if {$net in $left_nets} {
-        continue
-    }
-    if {[dict size [dict get $net_channels $net]] > 1 || $net in $ports || $net in $probes} {
-        dict set spine_x $net [expr {$spine_start + [llength $spine_nets] * $spine_pitch}]
-        lappend spine_nets $net
-    }
-}
-
-# TAPA and TAPB tracks end at the same x, so the two straps have one length.
-set tap_end -1e9
-dict for {channel pairs} $channel_nets {
-    foreach {net x} $pairs {
-        if {$net in $left_nets} {
-            set tap_end [expr {max($tap_end, $x + 0.3)}]
-        }
-    }
-}
-
-# greedy track assignment, one track for each net in a channel
-dict for {channel pairs} $channel_nets {
-    set spans {}
-    foreach net [lsort -unique [dict keys $pairs]] {
-        set xs {}
-        foreach {name x} $pairs {
-            if {$name eq $net} {lappend xs $x}
-        }
-        set low  [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        if {$net in $left_nets} {
-            set low $left_edge
-            set high $tap_end
-        } elseif {[dict exists $spine_x $net]} {
-            set high [expr {[dict get $spine_x $net] + 0.3}]
-        }
-        lappend spans [list $low $high $net]
-    }
-    lassign [pack_tracks $spans] tracks count
-    dict set track_of $channel $tracks
-    dict set track_count $channel $count
-}
-
+assign_tracks $row_count $ports $probes {} $left_nets
 set top_edge [stack_rows $row_count]
 
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
 
-load corvane_core
-snap internal
-box values 0 0 0 0
-
-foreach item $placed {
-    lassign $item row name orientation cx cy
-    getcell $name {*}$orientation child 0 0 parent [snap_um $cx]um [snap_um [expr {$cy + $row_bottom($row)}]]um
-}
-
-draw_stubs $row_count
-
-# tracks, and the span of every spine
-dict for {channel nets} $track_of {
-    dict for {net placement} $nets {
-        lassign $placement track low high
-        set ty [track_y $channel $track]
-        rect m2 $low [expr {$ty - $track_half}] $high [expr {$ty + $track_half}]
-        if {[dict exists $spine_x $net]} {
-            set sx [dict get $spine_x $net]
-            rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
-            dict lappend spine_span $net $ty
-        }
-        if {$net in $left_nets} {
-            set tap_track($net) $ty
-        }
-    }
-}
-
-# spines
-foreach net $spine_nets {
-    set sx [dict get $spine_x $net]
-    set ys [dict get $spine_span $net]
-    set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set high [expr {$net in $ports ? $top_edge : max([tcl::mathfunc::max {*}$ys] + 0.3, $low + 1.0)}]
-    rect m3 [expr {$sx - $spine_half}] $low [expr {$sx + $spine_half}] $high
-    set spine_range($net) [list $low $high]
-}
+draw_rows corvane_core $row_count
+draw_spines $ports $top_edge
 
 # ------------------------------------------------------------------------------
 # Labels
 # ------------------------------------------------------------------------------
-# Ports sit at the cell edge. The probed inner nets are labelled on their
-# spines, which a bench reaches as xdut.NAME.
 
-set port_index 1
-foreach net $ports {
-    if {$net in $left_nets} {
-        set ty $tap_track($net)
-        box values [snap_um $left_edge]um [snap_um [expr {$ty - $track_half}]]um \
-            [snap_um [expr {$left_edge + 0.4}]]um [snap_um [expr {$ty + $track_half}]]um
-        label $net w metal2
-    } else {
-        set sx [dict get $spine_x $net]
-        box values [snap_um [expr {$sx - $spine_half}]]um [snap_um [expr {$top_edge - 0.4}]]um \
-            [snap_um [expr {$sx + $spine_half}]]um [snap_um $top_edge]um
-        label $net n metal3
-    }
-    port make $port_index
-    incr port_index
-}
-foreach net $probes {
-    set sx [dict get $spine_x $net]
-    lassign $spine_range($net) low high
-    set middle [expr {($low + $high) / 2.0}]
-    box values [snap_um [expr {$sx - $spine_half}]]um [snap_um [expr {$middle - 0.2}]]um \
-        [snap_um [expr {$sx + $spine_half}]]um [snap_um [expr {$middle + 0.2}]]um
-    label $net c metal3
-}
+label_nets $ports $probes $top_edge $left_nets
 
 # ------------------------------------------------------------------------------
 # Centroids
@@ -451,11 +240,4 @@ close $channel
 # Output
 # ------------------------------------------------------------------------------
 
-select top cell
-lassign [lmap value [box values] {expr {$value * 0.005}}] x0 y0 x1 y1
-puts [format "corvane_core %.2f x %.2f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-
-cellname delete corvane_scratch
-writeall force
-gds write corvane_core.gds
-quit -noprompt
+write_cell corvane_core

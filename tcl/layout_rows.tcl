@@ -1,8 +1,24 @@
 # ------------------------------------------------------------------------------
 # layout_rows.tcl -- row, track and terminal procedures of the layouts
 # ------------------------------------------------------------------------------
-# Sourced by each script in layout/. The procedures read the shape, bounds,
-# offset and grid variables that the script sets before it calls them.
+# Sourced by each script in layout/. The procedures read the shape table and
+# the placement that the script sets up, and the grid and offsets below.
+
+# ------------------------------------------------------------------------------
+# Wiring grid
+# ------------------------------------------------------------------------------
+# Terminals reach second-metal tracks on first-metal stubs, in a channel above
+# and below each row. Spines on third metal join the channels at the right.
+
+set track_pitch  0.56
+set track_half   0.16
+set channel_gap  0.5
+set spine_pitch  0.8
+set spine_half   0.2
+set row_space    0.6
+
+# Rings carry first metal on their left side only, so stubs can cross the rest.
+set ring {guard 1 botc 0 viagl 100}
 
 proc snap_um {value} {
     expr {round($value * 200) / 200.0}
@@ -121,4 +137,289 @@ proc draw_stubs {row_count} {
             rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
         }
     }
+}
+
+# ------------------------------------------------------------------------------
+# Generator offsets
+# ------------------------------------------------------------------------------
+# Offsets of the generated geometry from the cell origin, in um. Resistor
+# columns step by their width plus 0.48 um.
+
+set res_pitch    {sky130_fd_pr__res_high_po_0p35 0.83 sky130_fd_pr__res_high_po_1p41 1.89}
+set res_end      2.05
+set diff_shift   {nfet 0.155 pfet 0.18}
+set gate_contact {nfet 0.275 pfet 0.32}
+
+# ------------------------------------------------------------------------------
+# Generated cells
+# ------------------------------------------------------------------------------
+# shape(NAME) is {kind generator parameter value ...}, and turn(NAME), where
+# it is set, the orientation that getcell takes.
+
+proc generate {name} {
+    global shape cell bounds turn
+    set orientation [expr {[info exists turn($name)] ? $turn($name) : {}}]
+    set generator [lindex $shape($name) 1]
+    set cell($name) [magic::gencell_makecell sky130::$generator {*}[lrange $shape($name) 2 end]]
+    load corvane_scratch
+    getcell $cell($name) {*}$orientation child 0 0 parent 0 0
+    set bounds($name) [lmap value [box values] {expr {$value * 0.005}}]
+}
+
+proc generate_all {} {
+    global shape
+    load corvane_scratch
+    snap internal
+    foreach name [array names shape] {
+        generate $name
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# Every unit of a resistor array is {top bottom}, and the array's ring is VSS.
+
+proc res_terminals {name units cx cy} {
+    global shape bounds res_pitch res_end
+    set l     [dict get [lrange $shape($name) 2 end] l]
+    set pitch [dict get $res_pitch [lindex $shape($name) 1]]
+    set nx    [llength $units]
+    set terminals {}
+    set index 0
+    foreach unit $units {
+        lassign $unit top bottom
+        set x [expr {$cx + ($index - ($nx - 1) / 2.0) * $pitch}]
+        lappend terminals [list top $x [expr {$cy + $l / 2.0 + $res_end - 0.3}] $top]
+        lappend terminals [list bottom $x [expr {$cy - $l / 2.0 - $res_end + 0.3}] $bottom]
+        incr index
+    }
+    lassign $bounds($name) x0 y0
+    lappend terminals [list bottom [expr {$cx + $x0 + 0.265}] [expr {$cy + $y0 + 0.6}] VSS]
+    return $terminals
+}
+
+# Rows come from the bottom up, each {gap items}, and are centred on one
+# vertical axis. A MOS item is {shape drain gate source bulk ?tag?}, a
+# resistor item {shape units} and a capacitor item {shape}. A shape with a
+# terminal_proc gives its own terminals from its centre. A terminal is
+# {side x y net}, with y taken from the row bottom until the channel heights
+# are known. Returns the row count.
+proc place_rows {rows} {
+    global shape bounds cell turn terminal_proc widest placed tagged cap_place
+    global row_left row_right row_height row_terminals
+
+    set widest 0.0
+    foreach entry $rows {
+        set widest [expr {max($widest, [row_width {*}$entry])}]
+    }
+
+    set row_index 0
+    set placed {}
+    foreach entry $rows {
+        lassign $entry gap items
+        set x [snap_um [expr {($widest - [row_width $gap $items]) / 2.0}]]
+        set row_left($row_index) $x
+        set height 0.0
+        set terminals {}
+        foreach item $items {
+            set name [lindex $item 0]
+            lassign $bounds($name) x0 y0 x1 y1
+            set cx [expr {$x - $x0}]
+            set cy [expr {-$y0}]
+            if {[info exists terminal_proc($name)]} {
+                lappend terminals {*}[$terminal_proc($name) $cx $cy]
+            } elseif {[lindex $shape($name) 0] eq "res"} {
+                lappend terminals {*}[res_terminals $name [lindex $item 1] $cx $cy]
+            } elseif {[lindex $shape($name) 0] eq "cap"} {
+                set cap_place($name) [list $row_index $cx $cy]
+            } else {
+                lassign $item name drain gate source bulk tag
+                lappend terminals {*}[mos_terminals $name $drain $gate $source $bulk $cx $cy]
+                if {$tag ne ""} {
+                    lappend tagged($tag) [list $row_index $cx $cy]
+                }
+            }
+            set orientation [expr {[info exists turn($name)] ? $turn($name) : {}}]
+            lappend placed [list $row_index $cell($name) $orientation $cx $cy]
+            set x [expr {$x + $x1 - $x0 + $gap}]
+            set height [expr {max($height, $y1 - $y0)}]
+        }
+        set row_right($row_index) [expr {$x - $gap}]
+        set row_height($row_index) $height
+        set row_terminals($row_index) $terminals
+        incr row_index
+    }
+    return $row_index
+}
+
+# ------------------------------------------------------------------------------
+# Nets and tracks
+# ------------------------------------------------------------------------------
+# A channel is one side of one row. Nets found in more than one channel, ports
+# and probed nets run to a third-metal spine right of the rows, and the nets
+# in last take the spines furthest right in any case. Nets in left run to the
+# left edge instead, and their tracks all end at one x, so that their straps
+# have one length.
+
+proc assign_tracks {row_count ports probes {last {}} {left {}}} {
+    global row_terminals widest spine_pitch left_edge
+    global channel_nets net_channels spine_x spine_nets track_of track_count
+
+    set channel_nets [dict create]
+    set net_channels [dict create]
+    for {set row 0} {$row < $row_count} {incr row} {
+        foreach terminal $row_terminals($row) {
+            lassign $terminal side x y net
+            dict lappend channel_nets "$row $side" $net $x
+            dict set net_channels $net "$row $side" 1
+        }
+    }
+    set left_edge -1.0
+    set spine_start [expr {$widest + 2.0}]
+
+    set spine_nets {}
+    foreach net [lsort [dict keys $net_channels]] {
+        if {$net in $last || $net in $left} {
+            continue
+        }
+        if {[dict size [dict get $net_channels $net]] > 1 || $net in $ports || $net in $probes} {
+            lappend spine_nets $net
+        }
+    }
+    lappend spine_nets {*}$last
+    set spine_x [dict create]
+    set index 0
+    foreach net $spine_nets {
+        dict set spine_x $net [expr {$spine_start + $index * $spine_pitch}]
+        incr index
+    }
+
+    set left_end -1e9
+    dict for {channel pairs} $channel_nets {
+        foreach {net x} $pairs {
+            if {$net in $left} {
+                set left_end [expr {max($left_end, $x + 0.3)}]
+            }
+        }
+    }
+
+    # greedy track assignment, one track for each net in a channel
+    set track_of [dict create]
+    set track_count [dict create]
+    dict for {channel pairs} $channel_nets {
+        set spans {}
+        foreach net [lsort -unique [dict keys $pairs]] {
+            set xs {}
+            foreach {name x} $pairs {
+                if {$name eq $net} {lappend xs $x}
+            }
+            set low  [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            if {$net in $left} {
+                set low $left_edge
+                set high $left_end
+            } elseif {[dict exists $spine_x $net]} {
+                set high [expr {[dict get $spine_x $net] + 0.3}]
+            }
+            lappend spans [list $low $high $net]
+        }
+        lassign [pack_tracks $spans] tracks count
+        dict set track_of $channel $tracks
+        dict set track_count $channel $count
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+# Opens the cell, places the generated cells, and draws the stubs and tracks.
+# Every track of a spine net gets a via to its spine, and the track heights of
+# each spine go to spine_span and those of the left nets to left_track.
+
+proc draw_rows {name row_count} {
+    global placed row_bottom track_of track_half spine_x spine_span left_track
+    load $name
+    snap internal
+    box values 0 0 0 0
+
+    foreach item $placed {
+        lassign $item row child orientation cx cy
+        getcell $child {*}$orientation child 0 0 parent [snap_um $cx]um \
+            [snap_um [expr {$cy + $row_bottom($row)}]]um
+    }
+
+    draw_stubs $row_count
+
+    dict for {channel nets} $track_of {
+        dict for {net placement} $nets {
+            lassign $placement track low high
+            set ty [track_y $channel $track]
+            rect m2 $low [expr {$ty - $track_half}] $high [expr {$ty + $track_half}]
+            if {[dict exists $spine_x $net]} {
+                set sx [dict get $spine_x $net]
+                rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
+                dict lappend spine_span $net $ty
+            }
+            set left_track($net) $ty
+        }
+    }
+}
+
+# Port spines reach the top edge.
+proc draw_spines {ports top_edge} {
+    global spine_nets spine_x spine_span spine_half spine_range
+    foreach net $spine_nets {
+        set sx [dict get $spine_x $net]
+        set ys [dict get $spine_span $net]
+        set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set high [expr {$net in $ports ? $top_edge : max([tcl::mathfunc::max {*}$ys] + 0.3, $low + 1.0)}]
+        rect m3 [expr {$sx - $spine_half}] $low [expr {$sx + $spine_half}] $high
+        set spine_range($net) [list $low $high]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Labels and output
+# ------------------------------------------------------------------------------
+# Ports sit at the cell edge, in the order of the schematic's port list. The
+# probed inner nets are labelled on their spines, which a bench reaches as
+# xdut.NAME.
+
+proc label_nets {ports probes top_edge {left {}}} {
+    global spine_x spine_half spine_range left_edge left_track track_half
+    set port_index 1
+    foreach net $ports {
+        if {$net in $left} {
+            set ty $left_track($net)
+            box values [snap_um $left_edge]um [snap_um [expr {$ty - $track_half}]]um \
+                [snap_um [expr {$left_edge + 0.4}]]um [snap_um [expr {$ty + $track_half}]]um
+            label $net w metal2
+        } else {
+            set sx [dict get $spine_x $net]
+            box values [snap_um [expr {$sx - $spine_half}]]um [snap_um [expr {$top_edge - 0.4}]]um \
+                [snap_um [expr {$sx + $spine_half}]]um [snap_um $top_edge]um
+            label $net n metal3
+        }
+        port make $port_index
+        incr port_index
+    }
+    foreach net $probes {
+        set sx [dict get $spine_x $net]
+        lassign $spine_range($net) low high
+        set middle [expr {($low + $high) / 2.0}]
+        box values [snap_um [expr {$sx - $spine_half}]]um [snap_um [expr {$middle - 0.2}]]um \
+            [snap_um [expr {$sx + $spine_half}]]um [snap_um [expr {$middle + 0.2}]]um
+        label $net c metal3
+    }
+}
+
+proc write_cell {name} {
+    select top cell
+    lassign [lmap value [box values] {expr {$value * 0.005}}] x0 y0 x1 y1
+    puts [format "%s %.2f x %.2f um" $name [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    cellname delete corvane_scratch
+    writeall force
+    gds write $name.gds
+    quit -noprompt
 }
