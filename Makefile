@@ -27,7 +27,7 @@ PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 # ------------------------------------------------------------------------------
 all: wakeup
 
-wakeup: tools $(SEQ_VVP)
+wakeup: tools $(SEQ_VVP) layout
 	$(SIGNOFF) sim signoff/corvane.toml wakeup --corner $(CORNER) > build/wakeup.log 2>&1 || \
 	    { cat build/wakeup.log; exit 1; }
 	@grep -E '^(wakeup|row)' build/wakeup.log
@@ -53,7 +53,7 @@ flow: tools
 # Magic reads its script, then stdin, so a script that stops early would wait
 # for input. stdin is closed and the GDS removed first, so that such a run
 # fails here rather than leaving an old layout behind.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/lvs/corvane.spice
 
 build/layout/%.gds: layout/%.tcl tcl/layout_rows.tcl | tools
 	@mkdir -p build/layout
@@ -62,6 +62,15 @@ build/layout/%.gds: layout/%.tcl tcl/layout_rows.tcl | tools
 	    { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "make: $< wrote no $@"; exit 1; }
 	@grep -E '^(centroid|$*) ' build/layout/$*.log || true
+
+# The top cell reads the drawn leaves.
+build/layout/corvane.gds: $(filter-out build/layout/corvane.gds,$(LAYOUTS))
+
+# LVS of the top cell compares it with design/corvane.spice less the estimated
+# wire loads, which stand in the simulations for the straps that it draws.
+build/lvs/corvane.spice: design/corvane.spice
+	@mkdir -p $(dir $@)
+	grep -v '^CW_' $< > $@
 
 pictures: $(PICTURES)
 

@@ -22,17 +22,20 @@ XPD    VDD VSS PD PDH PDB SLH SLB VG S1 VREF PB NB NS corvane_pd
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-CW_VG    VG    VSS 200f
+* Straps of the drawn top cell, from the extracted top less the extracted
+* leaves (macro_wiring bench). Of the 79 fF on VG, 20 fF is put on the OTA side
+* as an estimate of its riser.
+* PDB joins nothing outside the power-down stage and has no strap.
+CW_VG    VG    VSS 59f
 CW_VGO   VGO   VSS 20f
-CW_TAPA  TAPA  VSS 50f
-CW_TAPB  TAPB  VSS 50f
-CW_S1    S1    VSS 20f
-CW_PB    PB    VSS 50f
-CW_NB    NB    VSS 30f
-CW_NS    NS    VSS 30f
-CW_PDH   PDH   VSS 40f
-CW_PDB   PDB   VSS 30f
-CW_SLH   SLH   VSS 40f
-CW_SLB   SLB   VSS 40f
-CW_VREF  VREF  VSS 100f
+CW_TAPA  TAPA  VSS 51f
+CW_TAPB  TAPB  VSS 51f
+CW_S1    S1    VSS 38f
+CW_PB    PB    VSS 38f
+CW_NB    NB    VSS 28f
+CW_NS    NS    VSS 37f
+CW_PDH   PDH   VSS 36f
+CW_SLH   SLH   VSS 20f
+CW_SLB   SLB   VSS 25f
+CW_VREF  VREF  VSS 69f
 .ends corvane_body

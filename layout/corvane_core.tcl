@@ -142,7 +142,7 @@ lappend rows [list 0 $row]
 # Placement
 # ------------------------------------------------------------------------------
 
-generate_all
+generate_all corvane_core
 
 # The edge rail is one pair finger turned a quarter, as long as a pair row.
 lassign $bounds(edge) x0 y0 x1 y1

@@ -154,20 +154,26 @@ set gate_contact {nfet 0.275 pfet 0.32}
 # Generated cells
 # ------------------------------------------------------------------------------
 # shape(NAME) is {kind generator parameter value ...}, and turn(NAME), where
-# it is set, the orientation that getcell takes.
+# it is set, the orientation that getcell takes. Every Magic run names its
+# generated cells with the same pseudo-random suffixes, so each is renamed
+# after the leaf that owns it. Otherwise the leaves overwrite one another's
+# device cells in build/layout, and the top cell reads the wrong ones.
 
 proc generate {name} {
-    global shape cell bounds turn
+    global shape cell bounds turn leaf_name
     set orientation [expr {[info exists turn($name)] ? $turn($name) : {}}]
     set generator [lindex $shape($name) 1]
-    set cell($name) [magic::gencell_makecell sky130::$generator {*}[lrange $shape($name) 2 end]]
+    set made [magic::gencell_makecell sky130::$generator {*}[lrange $shape($name) 2 end]]
+    set cell($name) ${leaf_name}_[string map {sky130_fd_pr__ {}} $made]
+    cellname rename $made $cell($name)
     load corvane_scratch
     getcell $cell($name) {*}$orientation child 0 0 parent 0 0
     set bounds($name) [lmap value [box values] {expr {$value * 0.005}}]
 }
 
-proc generate_all {} {
-    global shape
+proc generate_all {leaf} {
+    global shape leaf_name
+    set leaf_name $leaf
     load corvane_scratch
     snap internal
     foreach name [array names shape] {
