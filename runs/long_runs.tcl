@@ -305,10 +305,10 @@ proc target_startup_offsets {} {
 
     foreach {corner temp} {ss_n40C_1v62 -40 ff_125C_1v98 125} {
         set out [file join $folder $corner]
-        set text [signoff_sim $case $out.log [list signoff/corvane.toml startup brownout \
+        set text [signoff_sim $case $out.log [list signoff/corvane.toml startup creep brownout \
             --corner $corner --at temp=$temp --at ptat_code=0,15 \
             --at ota_offset=-$volts,$volts --out $out]]
-        foreach bench {startup brownout} {
+        foreach bench {startup creep brownout} {
             bench_runs $text $bench 4
             set folders [lsort [glob -nocomplain -type d -directory [file join $out spec $bench] *]]
             if {[llength $folders] != 4} {

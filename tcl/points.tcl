@@ -119,7 +119,8 @@ proc points::simulate {who name folder points {extra {}}} {
     }
     lappend lines ".endc" ".end"
     set text [ngspice::run $who $name $folder $lines]
-    if {[regexp -line {^.*failed!?\s*$} $text failure]} {
+    set failure [measure_failure $text]
+    if {$failure ne ""} {
         error "$who: a measure failed on $name: $failure"
     }
 
@@ -146,6 +147,16 @@ proc points::simulate {who name folder points {extra {}}} {
         lappend vrefs [dict get $results $number]
     }
     return $vrefs
+}
+
+# The first line of an ngspice log that reports a failed meas, or "". Other
+# lines that end in "failed", such as the note that dynamic gmin stepping
+# failed before true gmin stepping converged, are no measure's.
+proc points::measure_failure {text} {
+    if {[regexp -line {^\s*meas\s.*failed!?\s*$} $text line]} {
+        return [string trim $line]
+    }
+    return ""
 }
 
 # A command prefix for searches that simulate more than once: each call

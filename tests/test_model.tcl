@@ -9,6 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl model_fit.tcl]
+source [file join $root tcl points.tcl]
 
 source [file join $here match.tcl]
 
@@ -167,5 +168,28 @@ test model-1.2 {a higher PTAT code gives a higher VREF} -body {
     lassign [run_model {{7 4 1.8 27} {8 4 1.8 27}} $sample] lower higher
     expr {$higher > $lower}
 } -result 1 -cleanup {unset -nocomplain lower higher}
+
+# ------------------------------------------------------------------------------
+# Failed measures in an operating-point run
+# ------------------------------------------------------------------------------
+
+test measure_failure-1.1 {gmin stepping notes are no failed measure} -body {
+    points::measure_failure "Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+point 0 0.5012 0.5011 1.8 0 0 0 0"
+} -result {}
+
+test measure_failure-1.2 {a failed meas is found among other lines} -body {
+    points::measure_failure "Warning: Dynamic gmin stepping failed
+point 0 0.5012 0.5011 1.8 0 0 0 0
+ meas tran vref_earlier find v(vref) at=3e-05 failed!
+Note: Simulation executed from .control section"
+} -result {meas tran vref_earlier find v(vref) at=3e-05 failed!}
+
+test measure_failure-1.3 {an empty log holds no failure} -body {
+    points::measure_failure ""
+} -result {}
 
 tcltest::cleanupTests
