@@ -40,7 +40,7 @@ The OTA's pMOS input pair sits in an n-well tied to its common source and feeds 
 2. Pins
 =======
 
-The analog top level is the subcircuit corvane in design/corvane.spice, and the sequencer is rtl/corvane_seq.sv. Logic pins swing between VSS and the logic supply, which equals VDD at every corner.
+The analog top level is the subcircuit corvane in design/corvane.spice, drawn as the top cell corvane with its pins on third metal at the top edge (section 10), and the sequencer is rtl/corvane_seq.sv. Logic pins swing between VSS and the logic supply, which equals VDD at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,12 +82,12 @@ The analog top level is the subcircuit corvane in design/corvane.spice, and the 
 3.1 Power-on and PD
 -------------------
 
-PD must be held high by a power-on reset that uses neither VREF nor READY, and released only once VDD is at least 1.62 V. READY carries its meaning only while VDD is in range. The trim codes must be set before PD falls and held while it is low. PD may rise at any time. VREF then discharges into 2 pF with a time constant of 11.4 to 13.3 ns (model bench, section 8), and STARTED and READY fall at once. The undervoltage lockout does not replace the power-on reset. It only turns a supply dip below about one mirror VSG with PD low into a wake-up.
+PD must be held high by a power-on reset that uses neither VREF nor READY, and released only once VDD is at least 1.62 V. READY carries its meaning only while VDD is in range. The trim codes must be set before PD falls and held while it is low. PD may rise at any time. VREF then discharges into 2 pF with a time constant of 13.1 to 16.4 ns (model bench, section 8), and STARTED and READY fall at once. The undervoltage lockout does not replace the power-on reset. It only turns a supply dip below about one mirror VSG with PD low into a wake-up.
 
 3.2 Wake-up and READY
 ---------------------
 
-When PD falls, the start-up block turns the mirrors on, regulates the core while the OTA's nodes settle and hands it over to the OTA. STARTED rises 5.11 to 5.47 us after PD falls (section 5), once per wake-up. The sequencer clears on PD high or STARTED low, and READY rises on exactly the rising CLK edge 3 + COUNT after the rise of STARTED. COUNT = 0 is legal, but VREF may then still be settling when READY rises. The least COUNT that kept VREF within 0.5% of its final value from READY on was 2 at ss and -40 C and 0 at ff and 125 C (`make count` on commit 9e87f2f, which holds this circuit, Corvane long runs, section 10). COUNT must therefore be at least 2 where VREF is to be within 0.5% when READY rises. The default of 8 gives the wake-up of section 4.1.
+When PD falls, the start-up block turns the mirrors on, regulates the core while the OTA's nodes settle and hands it over to the OTA. STARTED rises 5.87 to 6.59 us after PD falls (section 5), once per wake-up. The sequencer clears on PD high or STARTED low, and READY rises on exactly the rising CLK edge 3 + COUNT after the rise of STARTED. COUNT = 0 is legal, but VREF may then still be settling when READY rises. The least COUNT that kept VREF within 0.5% of its final value from READY on was 2 at ss and -40 C and 0 at ff and 125 C (`make count` on commit 9e87f2f, which holds this circuit, Corvane long runs, section 10). COUNT must therefore be at least 2 where VREF is to be within 0.5% when READY rises. The default of 8 gives the wake-up of section 4.1.
 
 3.3 Trim
 --------
@@ -128,7 +128,7 @@ R0 is 5.5 units fixed in series with 1, 1/2, 1/4 and 1/8 of a unit, each shorted
      - 6.375 to 5.500 in steps of 0.125
      - (3 bits only)
 
-The best codes are found per part. At the three corners the trim search of the CI run of commit 832369e chose the codes below, the PTAT code by the least box TC from -40 to 125 C and the output code as the one nearest 0.5 V at 20 C.
+The best codes are found per part. At the three corners the trim search of the signoff run of commit 4b733e7 chose the codes below, the PTAT code by the least box TC from -40 to 125 C and the output code as the one nearest 0.5 V at 20 C.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The model gives VREF at all 128 codes across temperature in Corvane trim lineari
 4.1 Main figures
 ----------------
 
-Unless noted, the figures below come from the CI run of commit 832369e, with the core and the OTA extracted (capacitance only) and the start-up block and the power-down stage as schematic, VREF loaded with 2 pF. Because two leaves are schematic, sign-off reports each row as met or missed on the schematic. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search of section 3.3. Rows that follow the bias current run at PTAT codes 0, 8 and 15, and the minimum and maximum are taken over the codes and corners. The source column says whether the figure comes from the extracted core and OTA or from the model.
+Unless noted, the figures below come from the signoff run of commit 4b733e7, with all four leaves (core, OTA, start-up block and power-down stage) drawn and simulated as extracted (capacitance only), VREF loaded with 2 pF. Sign-off labels every row extracted. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search of section 3.3. Rows that follow the bias current run at PTAT codes 0, 8 and 15, and the minimum and maximum are taken over the codes and corners. The source column says whether the figure comes from the four extracted leaves or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -207,10 +207,10 @@ Unless noted, the figures below come from the CI run of commit 832369e, with the
      - at most 8
      - mV
      - extracted
-   * - VREF mismatch sigma before trim, 30 fixed seeds at tt
-     -
+   * - VREF mismatch sigma before trim, 30 fixed seeds at each of tt, ss and ff
+     - 3.90
      - 4.34
-     -
+     - 4.81
      - at most 5
      - mV
      - extracted
@@ -222,72 +222,86 @@ Unless noted, the figures below come from the CI run of commit 832369e, with the
      - uA
      - extracted
    * - Power-down current, mean from 20 to 45 us after entry from a running state
-     - 0.0061
-     - 0.0074
-     - 0.0084
+     - 0.0062
+     - 0.0068
+     - 0.0087
      - at most 0.5
      - uA
      - extracted
    * - Power-down current, held from time zero
      - 0.00009
-     - 0.0009
-     - 0.0041
+     - 0.00012
+     - 0.0042
      - at most 0.5
      - uA
      - extracted
    * - Wake-up, PD falling to VREF within 0.5% with READY high, COUNT 8
      - 16.02
      - 16.02
-     - 16.02
+     - 17.02
      - at most 25
      - us
      - extracted
    * - STARTED after PD falls
-     - 5.11
-     - 5.12
-     - 5.47
+     - 5.87
+     - 5.87
+     - 6.59
      -
      - us
      - extracted
-   * - Rises of STARTED, wake-up and every start-up and brown-out case
+   * - Rises of STARTED, wake-up and every start-up, slow-ramp and brown-out case
      - 1
      - 1
      - 1
      - at most 1
      -
      - extracted
-   * - Start-up from zero, from residual charge and on a slow ramp, to VREF within 0.5%, -40 and 125 C
+   * - Start-up from zero and from residual charge, to VREF within 0.5%, -40 and 125 C
+     - 7.16
+     - 8.66
+     - 14.12
+     - at most 20
+     - us
+     - extracted
+   * - Start-up on a slow ramp from 0.8 V with PD low, to VREF within 0.5%, -40 and 125 C
      - 0.00
-     - 8.20
-     - 13.44
+     - 0.00
+     - 0.00
      - at most 20
      - us
      - extracted
    * - Recovery from a dip to 1.0 V and from a PD pulse of 3 us, to VREF within 0.5%, -40 and 125 C
-     - 4.56
-     - 5.88
-     - 12.40
+     - 5.10
+     - 6.54
+     - 13.14
      - at most 20
      - us
      - extracted
    * - Highest VREF, wake-up
      - 0.4701
-     - 0.4992
+     - 0.4993
      - 0.5401
      - at most 0.6
      - V
      - extracted
-   * - Highest VREF, start-up and brown-out cases
-     - 0.4957
-     - 0.5053
-     - 0.5101
+   * - Highest VREF, start-up from zero or residual charge, dip and PD pulse
+     - 0.4964
+     - 0.5054
+     - 0.5105
+     - at most 0.6
+     - V
+     - extracted
+   * - Highest VREF, slow ramp
+     - 0.4965
+     - 0.5027
+     - 0.5095
      - at most 0.6
      - V
      - extracted
    * - Loop phase margin
-     - 66.13
-     - 68.71
-     - 70.21
+     - 65.94
+     - 68.55
+     - 70.07
      - at least 50
      - deg
      - extracted
@@ -299,9 +313,9 @@ Unless noted, the figures below come from the CI run of commit 832369e, with the
      - kHz
      - extracted
    * - PSRR, least from 10 Hz to 10 MHz
-     - 10.38
-     - 12.15
-     - 13.43
+     - 10.63
+     - 12.45
+     - 13.76
      - at least 0 (project row)
      - dB
      - extracted
@@ -320,16 +334,16 @@ Unless noted, the figures below come from the CI run of commit 832369e, with the
      - %
      - extracted
    * - TC under shifted thresholds, worse direction
-     - 26.73
+     - 26.72
      - 30.66
      - 31.21
      - at most 100
      - ppm/C
      - extracted
    * - Wake-up under shifted thresholds, worse direction
-     - 16.02
-     - 16.02
-     - 16.02
+     - 17.02
+     - 17.02
+     - 18.02
      - at most 25
      - us
      - extracted
@@ -341,9 +355,9 @@ Unless noted, the figures below come from the CI run of commit 832369e, with the
      -
      - extracted
    * - Loop phase margin under shifted thresholds, worse direction
-     - 68.08
-     - 68.51
-     - 68.51
+     - 67.91
+     - 68.36
+     - 68.36
      - at least 50
      - deg
      - extracted
@@ -362,12 +376,12 @@ Unless noted, the figures below come from the CI run of commit 832369e, with the
      - pF
      - extracted
 
-The typical column is tt at PTAT 8 where the row runs at several codes. The start-up typical is the fast ramp from zero at tt and -40 C, and the recovery typical is the dip at tt and -40 C. The start-up minimum of 0.00 us is the slow ramp (section 5). The wake-up is set by the count, because READY rises 3 + COUNT cycles after STARTED.
+The typical column is tt at PTAT 8 where the row runs at several codes. The start-up typical is the fast ramp from zero at tt and -40 C, the slow-ramp typical is tt and -40 C, and the recovery typical is the dip at tt and -40 C. The slow ramp reads 0.00 us because VREF is already within 0.5% when the ramp ends (section 5). The wake-up is set by the count, because READY rises 3 + COUNT cycles after STARTED. In the wake-up bench PD falls with a rising CLK edge. At ss and ff STARTED rises after the sixth edge that follows, and READY comes one cycle later than at tt.
 
 4.2 Mismatch
 ------------
 
-VREF before trim spreads with a sigma of 4.34 mV over the 30 fixed-seed samples at tt of the CI run, against the limit of 5 mV. In the long runs of Corvane long runs, section 9 (commit 0ce4a5c, whose core and OTA are those of this revision, with the previous start-up block and power-down stage), 300 samples gave 4.28 mV at tt and 4.75 mV at ss with the core and the OTA extracted. The table gives the spread of each source alone at tt, on the schematic, where the whole macro gave 4.09 mV.
+VREF before trim spreads with a sigma of 4.34 mV at tt, 4.81 mV at ss and 3.90 mV at ff over the 30 fixed-seed samples at each corner of the signoff run of commit 4b733e7, against the limit of 5 mV. In the long runs of Corvane long runs, section 9 (commit 0ce4a5c, whose core and OTA are those of this revision, with the previous start-up block and power-down stage), 300 samples gave 4.28 mV at tt and 4.75 mV at ss with the core and the OTA extracted. The table gives the spread of each source alone at tt, on the schematic, where the whole macro gave 4.09 mV.
 
 .. list-table::
    :header-rows: 1
@@ -402,18 +416,18 @@ The shares add up to about 118 %, and the cause of the excess was not examined. 
 4.3 Every figure of the sign-off run
 ------------------------------------
 
-Every figure that the rows of the specification judged in the CI run of commit 832369e, at each corner and code, is listed in Corvane electrical characteristics, which doc/characteristics.tcl generated from that run.
+Every figure that the rows of the specification judged in the signoff run of commit 4b733e7, at each corner and code, is listed in Corvane electrical characteristics, which doc/characteristics.tcl generated from that run.
 
 5. Start-up, wake-up and power-down
 ===================================
 
-The wake-up at tt and PTAT 8 with COUNT = 8, from the wake-up bench of the CI run of commit 832369e, is shown below.
+The wake-up at tt and PTAT 8 with COUNT = 8, from the wake-up bench of the signoff run of commit 4b733e7, is shown below.
 
 .. image:: wakeup.png
 
-STARTED rose once in every run, 5.11 to 5.12 us after PD fell at tt, 5.46 us at ss and 5.47 us at ff, with VREF then at 0.75 to 0.85 (tt), 0.57 to 0.63 (ss) and 0.91 to 1.08 (ff) of its final value over PTAT 0, 8 and 15. READY rose 16.02 us after PD at every corner and code, and VREF was within 0.5% of its final value before then. The highest VREF of the wake-up was 0.540 V, at ff and PTAT 15, whose final value is 0.540 V as well. About 1 to 2 us after PD falls, VREF swings briefly below VSS, to -30 to -35 mV. The OTA tail kept 0.185 V of source-drain voltage at ss, -40 C and PTAT 15, the least of the run.
+STARTED rose once in every run, 5.87 us after PD fell at tt, 6.58 to 6.59 us at ss and 6.22 us at ff, with VREF then at 0.76 to 0.86 (tt), 0.58 to 0.64 (ss) and 0.92 to 1.08 (ff) of its final value over PTAT 0, 8 and 15. READY rose 16.02 us after PD at tt and 17.02 us at ss and ff, at every code, and VREF was within 0.5% of its final value before then. The highest VREF of the wake-up was 0.540 V, at ff and PTAT 15, whose final value is 0.540 V as well. About 1 to 2 us after PD falls, VREF swings briefly below VSS, to -24 to -34 mV. The OTA tail kept 0.185 V of source-drain voltage at ss, -40 C and PTAT 15, the least of the wake-up bench.
 
-Five more cases run at -40 and 125 C at each corner, each a deck of its own with the sequencer. The start-up bench runs a ramp of VDD from zero in 10 us with PD released 1 us later, a fall of VDD to 0.3 V for 10 us and back with PD high (residual charge), and a slow ramp that creeps at about 3 mV/us from 0.8 V with PD held low. The brown-out bench takes a running macro through a dip of VDD to 1.0 V for 10 us with PD low, and through a PD pulse of 3 us. The dip falls below the undervoltage lockout, so the macro goes to its power-down state and the return of VDD is a wake-up. The table gives the time from the end of each event (VDD back at its value, or PD falling) to VREF within 0.5% of its final value, and the highest VREF of the five cases.
+Five more cases run at -40 and 125 C at each corner on three benches, each case a deck of its own with the sequencer. The start-up bench runs a ramp of VDD from zero in 10 us with PD released 1 us later, and a fall of VDD to 0.3 V for 10 us and back with PD high (residual charge). The creep bench runs a slow ramp that creeps at about 3 mV/us from 0.8 V with PD held low. The brown-out bench takes a running macro through a dip of VDD to 1.0 V for 10 us with PD low, and through a PD pulse of 3 us. The dip falls below the undervoltage lockout, so the macro goes to its power-down state and the return of VDD is a wake-up. The table gives the time from the end of each event (VDD back at its value, or PD falling) to VREF within 0.5% of its final value, and the highest VREF of the five cases.
 
 .. list-table::
    :header-rows: 1
@@ -426,47 +440,47 @@ Five more cases run at -40 and 125 C at each corner, each a deck of its own with
      - PD pulse
      - Highest VREF
    * - tt, -40 C
-     - 8.20 us
-     - 8.16 us
+     - 8.66 us
+     - 8.62 us
      - 0.00 us
-     - 5.88 us
-     - 7.12 us
-     - 0.5053 V (fast ramp)
+     - 6.54 us
+     - 7.60 us
+     - 0.5054 V (fast ramp)
    * - tt, 125 C
-     - 10.54 us
-     - 10.52 us
+     - 11.18 us
+     - 11.18 us
      - 0.00 us
-     - 8.26 us
-     - 9.50 us
-     - 0.5005 V (slow ramp)
+     - 9.02 us
+     - 10.22 us
+     - 0.5004 V (slow ramp)
    * - ss, -40 C
-     - 9.72 us
-     - 9.56 us
+     - 10.02 us
+     - 9.98 us
      - 0.00 us
-     - 7.18 us
-     - 8.48 us
-     - 0.5101 V (residual, PD pulse)
+     - 7.98 us
+     - 8.92 us
+     - 0.5105 V (fast ramp, residual)
    * - ss, 125 C
-     - 13.42 us
-     - 13.44 us
+     - 14.12 us
+     - 14.12 us
      - 0.00 us
-     - 11.00 us
-     - 12.40 us
+     - 11.94 us
+     - 13.14 us
      - 0.5056 V (slow ramp)
    * - ff, -40 C
-     - 6.80 us
-     - 6.78 us
+     - 7.18 us
+     - 7.16 us
      - 0.00 us
-     - 4.56 us
-     - 5.76 us
-     - 0.4991 V (fast ramp, residual, PD pulse)
+     - 5.10 us
+     - 6.18 us
+     - 0.4992 V (fast ramp, residual)
    * - ff, 125 C
-     - 8.32 us
-     - 8.32 us
+     - 8.56 us
+     - 8.56 us
      - 0.00 us
-     - 6.14 us
-     - 7.30 us
-     - 0.4965 V (slow ramp)
+     - 6.44 us
+     - 7.58 us
+     - 0.4966 V (residual, PD pulse)
 
 The slow ramp reads 0.00 us at every corner because VREF was already within 0.5% of its final value when the ramp ended. STARTED rose exactly once in every case at every corner, and READY never rose while VDD was in range and VREF was outside 0.5%.
 
@@ -480,21 +494,21 @@ In power-down VREF is held at VSS, VG and S1 at VDD, and the OTA's bias lines ar
      - tt, PTAT 8
      - Greatest
    * - Mean current from 20 to 45 us after entry
-     - 0.0061 uA (ss, PTAT 15)
-     - 0.0074 uA
-     - 0.0084 uA (ff, PTAT 0)
+     - 0.0062 uA (ss, PTAT 0 and 15)
+     - 0.0068 uA
+     - 0.0087 uA (ff, PTAT 0 and 8)
    * - Current held from time zero
-     - 0.00009 uA (ss, PTAT 8 and 15)
-     - 0.0009 uA
-     - 0.0041 uA (ff, PTAT 0)
+     - 0.00009 uA (ss, PTAT 0 and 15)
+     - 0.00012 uA
+     - 0.0042 uA (ff, PTAT 0 and 8)
    * - Mean current from 5 to 45 us after entry
-     - 0.0117 uA (ss, PTAT 15)
-     - 0.0138 uA
-     - 0.0138 uA (tt, PTAT 8)
+     - 0.0118 uA (ss, PTAT 0 and 15)
+     - 0.0132 uA
+     - 0.0134 uA (ff, PTAT 8)
    * - Charge of the first 10 us after entry
-     - 5.78 pC (ss, PTAT 0)
-     - 6.61 pC
-     - 7.43 pC (ff, PTAT 15)
+     - 6.84 pC (ss, PTAT 0)
+     - 7.84 pC
+     - 8.91 pC (ff, PTAT 15)
 
 The power-down row judges the first two figures.
 
@@ -508,12 +522,12 @@ Stability is shown by Tian's method with voltage and current injection at the OT
 
 .. image:: loop.png
 
-The margin is 66.13 to 70.21 degrees over PTAT 0, 8 and 15 and the three corners, the least at ss and PTAT 0, with the crossover at 152 to 171 kHz (the CI run of commit 832369e). The bench takes its operating point from a 200 us transient that wakes the macro and fails unless that point is the running state.
+The margin is 65.94 to 70.07 degrees over PTAT 0, 8 and 15 and the three corners, the least at ss and PTAT 0, with the crossover at 152 to 171 kHz (the signoff run of commit 4b733e7). The bench takes its operating point from a 200 us transient that wakes the macro and fails unless that point is the running state.
 
 6.2 Supply rejection
 --------------------
 
-The PSRR bench takes VREF against a 1 V AC signal on VDD with the 2 pF load, at the operating point of a wake-up as in the loop bench. The table gives the rejection at PTAT 8 in the CI run of commit 832369e.
+The PSRR bench takes VREF against a 1 V AC signal on VDD with the 2 pF load, at the operating point of a wake-up as in the loop bench. The table gives the rejection at PTAT 8 in the signoff run of commit 4b733e7.
 
 .. list-table::
    :header-rows: 1
@@ -525,23 +539,23 @@ The PSRR bench takes VREF against a 1 V AC signal on VDD with the 2 pF load, at 
      - At the crossover
      - Least, 10 Hz to 10 MHz
    * - tt
-     - 56.79 dB
-     - 17.95 dB
-     - 21.67 dB
-     - 14.45 dB
-     - 12.15 dB
+     - 57.03 dB
+     - 18.24 dB
+     - 22.90 dB
+     - 14.73 dB
+     - 12.45 dB
    * - ss
-     - 46.26 dB
-     - 16.27 dB
-     - 20.11 dB
-     - 12.67 dB
-     - 10.48 dB
+     - 46.29 dB
+     - 16.52 dB
+     - 21.25 dB
+     - 12.91 dB
+     - 10.73 dB
    * - ff
-     - 58.40 dB
-     - 18.98 dB
-     - 22.38 dB
-     - 15.63 dB
-     - 13.19 dB
+     - 58.70 dB
+     - 19.30 dB
+     - 23.60 dB
+     - 15.94 dB
+     - 13.51 dB
 
 The least rejection lies near 300 kHz, above the loop crossover, where the loop gives little help and the rejection rests on how closely VG follows VDD through the OTA's pMOS output stage.
 
@@ -550,7 +564,7 @@ The least rejection lies near 300 kHz, above the loop crossover, where the loop 
 6.3 Noise
 ---------
 
-The output noise from 10 Hz to 100 kHz is 130 uVrms at tt, 124 uVrms at ss and 139 uVrms at ff, from .noise of the analog macro with the 2 pF load at the operating point of a wake-up (the CI run of commit 832369e). It misses the stretch row of 100 uVrms. The density is about 4 uV/sqrt(Hz) at 10 Hz, falling to about 0.4 uV/sqrt(Hz) above 10 kHz. The noise bench ranks devices of the OTA first among its per-device contributions, and the design notes (section 3) give the split of an earlier run.
+The output noise from 10 Hz to 100 kHz is 130 uVrms at tt, 124 uVrms at ss and 139 uVrms at ff, from .noise of the analog macro with the 2 pF load at the operating point of a wake-up (the signoff run of commit 4b733e7). It misses the stretch row of 100 uVrms. The density is about 4 uV/sqrt(Hz) at 10 Hz, falling to about 0.4 uV/sqrt(Hz) above 10 kHz. The noise bench ranks devices of the OTA first among its per-device contributions, and the design notes (section 3) give the split of an earlier run.
 
 .. image:: noise.png
 
@@ -561,7 +575,7 @@ Ionising dose shifts the thresholds of thin-oxide devices. A 1 Grad TID-Tolerant
 
 The kit scales these parameters with the device's width and length. The bench therefore reads the threshold that arrives on a probe of one core finger of each type (nfet_01v8 of 10 by 2 um, pfet_01v8 of 10 by 16 um) at the corner's temperature, and fails unless the shift has the intended sign and size. At these finger sizes the shift is within 2% of the parameter. Smaller devices shift further. The pMOS parameter of -20 mV moves a minimum-size pfet_01v8 by about 91 mV, and at W = 1 and L = 0.5 the shift is 1.5 times the parameter for nMOS and 1.7 times for pMOS (Corvane design notes, section 5).
 
-The table gives the figures of the shifted bench of the CI run of commit 832369e at each corner. Raised means the nMOS VT and the pMOS \|VT\| both higher.
+The table gives the figures of the shifted bench of the signoff run of commit 4b733e7 at each corner. Raised means the nMOS VT and the pMOS \|VT\| both higher.
 
 .. list-table::
    :header-rows: 1
@@ -588,26 +602,26 @@ The table gives the figures of the shifted bench of the CI run of commit 832369e
      - 0.50271
    * - VREF change at 20 C, raised and lowered (%)
      - +3.375, -3.372
-     - +3.289, -3.293
+     - +3.288, -3.293
      - +3.442, -3.438
    * - TC, -40 to 125 C, raised and lowered (ppm/C)
-     - 29.74, 30.66
-     - 25.86, 26.73
+     - 29.73, 30.66
+     - 25.85, 26.72
      - 30.19, 31.21
    * - Wake-up, COUNT 8, raised and lowered (us)
-     - 16.023, 16.024
-     - 16.024, 16.022
-     - 16.024, 16.023
+     - 17.024, 16.022
+     - 18.022, 17.022
+     - 17.023, 17.024
    * - Rises of STARTED, raised and lowered
      - 1, 1
      - 1, 1
      - 1, 1
    * - Loop phase margin, raised and lowered (deg)
-     - 68.51, 69.30
-     - 68.08, 68.73
-     - 68.28, 69.05
+     - 68.36, 69.15
+     - 67.91, 68.56
+     - 68.14, 68.92
 
-The TC, the wake-up, the single rise of STARTED and the loop margin hold under the shift. VREF moves by 3.29 to 3.44%, against the 2% of its row, which is missed and stands pending. The CTAT term of the core is VGS of MN1, which moves with the nMOS threshold. At the zero-TC point VREF is R2/R1 times the extrapolated VGS of about 0.73 V, so a 25 mV nMOS shift moves it by about 3.4%, whatever the resistor and device sizes. The mirrors and the OTA take the pMOS shift in common mode. Three changes to the core were simulated against it, and the best moved VREF by 3.28% at tt against 3.29% for the core as drawn, both on the schematic (Corvane design notes, section 6). Reaching 2% would take a falling term that does not follow the MOS threshold, such as the emitter-base voltage of a vertical PNP, at the cost of the all-MOS core.
+The TC, the wake-up, the single rise of STARTED and the loop margin hold under the shift. Raised thresholds delay STARTED past the next clock edge at tt and ss, and the wake-up there is one cycle longer. VREF moves by 3.29 to 3.44%, against the 2% of its row, which is missed and stands pending. The CTAT term of the core is VGS of MN1, which moves with the nMOS threshold. At the zero-TC point VREF is R2/R1 times the extrapolated VGS of about 0.73 V, so a 25 mV nMOS shift moves it by about 3.4%, whatever the resistor and device sizes. The mirrors and the OTA take the pMOS shift in common mode. Three changes to the core were simulated against it, and the best moved VREF by 3.28% at tt against 3.29% for the core as drawn, both on the schematic (Corvane design notes, section 6). Reaching 2% would take a falling term that does not follow the MOS threshold, such as the emitter-base voltage of a vertical PNP, at the cost of the all-MOS core.
 
 The mode shifts thresholds only. It does not cover leakage, loss of gain through transconductance and mobility degradation, dose rate, annealing or any effect on the sequencer's logic.
 
@@ -622,7 +636,7 @@ model/corvane_model.sv is a real-number SystemVerilog model of the macro. It eva
 
 with R1 = 21 units, R0 and R2 from the tables of section 3.3, and VGS and n as parabolas in temperature about 27 C. PD grounds VREF with one time constant, and a start-up of two poles raises STARTED at the transistor delay with VREF at the transistor release level, and settles VREF into 0.5% at the transistor settling time.
 
-The model bench fits these parameters at each corner from operating points of the whole macro (PTAT codes 0 and 15 at -40, 45 and 125 C, and code 8 at 27 C on three supplies) and a transistor wake-up, runs the model in Icarus, and compares it with transistor points that the fit did not use: -40 to 125 C at the best codes, and at PTAT codes 0 and 15 with output code 4. Each operating point is the end of a settled 40 us wake-up, as in the trim search. The table gives the fitted parameters and the worst difference in the CI run of commit 832369e.
+The model bench fits these parameters at each corner from operating points of the whole macro (PTAT codes 0 and 15 at -40, 45 and 125 C, and code 8 at 27 C on three supplies) and a transistor wake-up, runs the model in Icarus, and compares it with transistor points that the fit did not use: -40 to 125 C at the best codes, and at PTAT codes 0 and 15 with output code 4. Each operating point is the end of a settled 40 us wake-up, as in the trim search. The table gives the fitted parameters and the worst difference in the signoff run of commit 4b733e7.
 
 .. list-table::
    :header-rows: 1
@@ -633,15 +647,15 @@ The model bench fits these parameters at each corner from operating points of th
      - ff
    * - VGS at 27 C (V)
      - 0.423125
-     - 0.434842
+     - 0.434839
      - 0.41331
    * - VGS slope (mV/K)
      - -1.04245
-     - -1.06334
+     - -1.0634
      - -1.0167
    * - VGS curvature (uV/K2)
      - 0.167
-     - 0.196
+     - 0.197
      - 0.164
    * - n at 27 C
      - 1.7969
@@ -649,7 +663,7 @@ The model bench fits these parameters at each corner from operating points of th
      - 1.8101
    * - n slope (ppm/K of n)
      - -221
-     - -164
+     - -163
      - -266
    * - n curvature (ppm/K2 of n)
      - 1.44
@@ -668,29 +682,29 @@ The model bench fits these parameters at each corner from operating points of th
      - 10, 3
      - 8, 5
    * - STARTED after PD falls (us)
-     - 5.128
-     - 5.466
-     - 5.473
+     - 5.899
+     - 6.568
+     - 6.234
    * - VREF over final when STARTED rises
-     - 0.803
-     - 0.602
-     - 0.995
+     - 0.806
+     - 0.610
+     - 0.999
    * - Settling, STARTED to 0.5% (us)
-     - 2.582
-     - 3.152
-     - 2.000
+     - 2.388
+     - 2.437
+     - 1.262
    * - Discharge time constant (ns)
-     - 11.4
-     - 13.3
-     - 12.4
+     - 13.1
+     - 16.4
+     - 13.6
    * - Worst difference from the transistors (mV)
      - 0.696
-     - 0.698
+     - 0.697
      - 0.866
 
 The best codes of the model equal those of the transistor trim search at every corner. The fitted n of about 1.8 is larger than the slope factor of the weak-inversion pair alone, because the fit puts into it every term of the circuit that changes with the PTAT code. Those terms were not separated.
 
-A planted fault crosses PTAT[3] and PTAT[2] at the core. It leaves the fit points at codes 0 and 15 untouched, so the fit follows the transistors there, but the model then misses VREF at the best codes by 20.65 to 21.34 mV over the three corners (faults check of the CI run of commit 832369e).
+A planted fault crosses PTAT[3] and PTAT[2] at the core. It leaves the fit points at codes 0 and 15 untouched, so the fit follows the transistors there, but the model then misses VREF at the best codes by 20.65 to 21.34 mV over the three corners (faults check of the signoff run of commit 4b733e7).
 
 9. Sequencer
 ============
@@ -702,9 +716,9 @@ The sequencer is a two-flop synchroniser of STARTED, a 4-bit counter and the REA
 
    * - Check
      - Method
-     - Result in the CI run of commit 832369e
+     - Result in the signoff run of commit 4b733e7
    * - Self-checking testbench, failed checks (limit 0)
-     - Icarus, the RTL around the model with the wake-up timing that the model bench gave at tt, ss and ff in the CI run of commit 832369e; READY on exactly edge 3 + COUNT after STARTED at every COUNT, READY low while PD is high or STARTED low, VREF within 0.5% while READY is high from COUNT 2 up, a PD pulse shorter than the count, a re-enable from half VREF, and a brown-out during a count and with READY high
+     - Icarus, the RTL around the model with the wake-up timing that the model bench gave at tt, ss and ff in the signoff run of commit 4b733e7; READY on exactly edge 3 + COUNT after STARTED at every COUNT, READY low while PD is high or STARTED low, VREF within 0.5% while READY is high from COUNT 2 up, a PD pulse shorter than the count, a re-enable from half VREF, and a brown-out during a count and with READY high
      - 0 of 81 087 checks
    * - Reset test, unknown outputs (limit 0)
      - Icarus, the RTL alone from PD high and from PD and STARTED both low at time zero, every input driven
@@ -713,7 +727,7 @@ The sequencer is a two-flop synchroniser of STARTED, a 4-bit counter and the REA
      - stock OpenROAD flow on sky130hd, CORNERS = slow fast, 5% derate, 1 MHz
      - 0
    * - Worst setup slack (limit 0 ns)
-     - as above, both corners; the worst check is the 200 ns bound on the asynchronous clear from PD and STARTED, and register-to-register paths have about 797 ns
+     - as above, both corners; the worst check is the 200 ns bound on the asynchronous clear from PD and STARTED, paths from COUNT have about 797 ns and register-to-register paths about 996 ns
      - 199.458 ns
    * - Worst hold slack (limit 0 ns)
      - as above, on the synchroniser at the fast corner
@@ -724,9 +738,9 @@ Two planted faults guard these checks. The counter compared with COUNT - 1 raise
 10. Layout
 ==========
 
-The core and the OTA are drawn in Magic by the scripts layout/corvane_core.tcl and layout/corvane_ota.tcl from the kit's device generators. The core places the mirrors as 9 fingers in the pattern A B C C A B B C A, the weak-inversion pair as a 3 by 3 array of equal units with MN1 in the centre, and the resistors as one array of interleaved unit columns with a dummy unit at each end. The OTA's input pair is an interdigitated A B B A array in one n-well tied to its common source.
+The macro is drawn in Magic by five scripts in layout/, one a leaf and one for the top cell. The leaves place the kit's device generators in rows and join them with second-metal tracks in a channel above and below each row and third-metal spines at the right, through procedures that the four scripts share. The core places the mirrors as 9 fingers in the pattern A B C C A B B C A, the weak-inversion pair as a 3 by 3 array of equal units with MN1 in the centre, and the resistors as one array of interleaved unit columns with a dummy unit at each end. The OTA's input pair is an interdigitated A B B A array in one n-well tied to its common source. The start-up block and the power-down stage are rows of single devices, with each pMOS row in one n-well. Each leaf labels its ports at its top edge (the core's TAPA and TAPB at its left edge) and the nets that benches probe on their spines.
 
-The table gives the size of each drawn cell and the rows of its own analog configuration. In the CI run of commit 832369e both configurations passed with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match by netgen, and the table gives the figures of their rows in that run.
+The table gives the size of each leaf and the rows of its own analog configuration. In the signoff runs of commit 4b733e7 every configuration passed with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match by netgen, and the table gives the figures of their rows in those runs.
 
 .. list-table::
    :header-rows: 1
@@ -743,24 +757,79 @@ The table gives the size of each drawn cell and the rows of its own analog confi
      - 152.1 by 280.6 um
      - 42 664 um2
      - open-loop DC gain into 13 pF, 98.3 to 100.5 dB (limit at least 60 dB)
+   * - corvane_startup
+     - 93.7 by 91.3 um
+     - 8 557 um2
+     - sense current at which RUN rises, VG swept down slowly with the bias lines as in the macro, 112.8 to 157.2 nA (limit 10 to 250 nA).
+   * - corvane_pd
+     - 55.7 by 48.7 um
+     - 2 714 um2
+     - VREF held in sleep with 1 uA pushed into it, 1.97 to 2.66 mV (limit 20 mV)
 
-The two drawn cells cover 85 472 um2. The start-up block, the power-down stage and the sequencer are not drawn with them, and no top-level floorplan exists.
+The top cell corvane is 379.5 by 325.8 um (123 661 um2, the LEF's SIZE). The OTA sits at the left edge, and the core right of it, so that the core's tap tracks reach the OTA's inputs across a gap of 4 um. The start-up block and the power-down stage sit above the core, left of the core's port spines. A channel above the leaves carries one fourth-metal strap a macro net, with third-metal risers from the leaf ports, and the two supplies on 2 um straps at its top. The pins are third-metal stubs at the top edge, above the left part of the OTA. The top cell's own configuration holds its DRC, its LVS against the top level less its estimated wire loads, its LEF, and three rows on the extracted top cell: VREF after a wake-up, 0.4990 V at tt (limit 0.495 to 0.505 V) and 0.4957 to 0.5089 V over the corners (limit 0.45 to 0.55 V), and the wiring on TAPA or TAPB with the straps, 0.232 pF (limit 0.5 pF). The benches of the macro simulate the four leaves extracted and carry the straps as the estimated wire loads in design/corvane.spice, which the macro's wiring bench sizes from the extracted top cell (20 to 79 fF a net, 51 fF on each tap).
+
+The pins of the LEF are listed below, each a third-metal rectangle that ends on the top edge (y = 325.84 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Centre x, um
+     - Width, um
+     - LEF direction and use
+   * - VDD
+     - 6.0
+     - 2.0
+     - inout, power
+   * - VSS
+     - 12.0
+     - 2.0
+     - inout, ground
+   * - PD
+     - 18.0
+     - 0.4
+     - input
+   * - PTAT3, PTAT2, PTAT1, PTAT0
+     - 24.0, 30.0, 36.0, 42.0
+     - 0.4
+     - input
+   * - TRIM2, TRIM1, TRIM0
+     - 48.0, 54.0, 60.0
+     - 0.4
+     - input
+   * - VREF
+     - 66.0
+     - 0.4
+     - output
+   * - STARTED
+     - 72.0
+     - 0.4
+     - output
+
+The LEF covers the rest of the cell with obstructions on every layer. The sequencer is not part of the top cell. It goes through the stock OpenROAD flow on its own (section 9).
+
+.. image:: corvane.png
 
 .. image:: corvane_core.png
 
 .. image:: corvane_ota.png
+
+.. image:: corvane_startup.png
+
+.. image:: corvane_pd.png
 
 11. What was not verified
 ==========================
 
 The following were not run, or were run only in part, on this revision.
 
-* The start-up block and the power-down stage are not drawn. They are simulated as schematic, and the wires between the blocks carry estimated loads.
+* The benches of the macro simulate the four leaves extracted and the straps of the top cell as estimated loads, sized from the extracted top cell. Only the macro's own VREF bench simulates the extracted top cell as a whole, at the three corners.
 * Extraction is capacitance only. Wire resistance and inductance are not extracted.
-* Mismatch is judged on 30 fixed-seed samples at tt in CI. The 300-sample runs of section 4.2 are long runs outside CI, and the contribution of each source was found on the schematic only.
+* Mismatch is judged on 30 fixed-seed samples at each of tt, ss and ff in CI. The 300-sample runs of section 4.2 are long runs outside CI, and the contribution of each source was found on the schematic only.
 * The output noise stretch row is missed at 124 to 139 uVrms against 100 uVrms, after three recorded attempts (Corvane design notes, section 3). The noise figure comes from .noise on the analog macro alone, so the clocked sequencer's noise is not included.
-* Sign-off notes that an operating point of the loop, PSRR, noise and power-down benches converged only through ngspice's transient fallback. The loop, PSRR and noise benches take that point on purpose from a 200 us transient that wakes the macro, by the gear method, print it, and fail unless it is the running state, with VREF in range, STARTED high and every start-up logic node at its rail. The power-down bench checks no such state. In three of its nine runs (tt at PTAT 8, ss and ff at PTAT 0) its running macro reached its operating point through the fallback after gmin and source stepping had failed, and the row takes the mean from 20 us after entry.
-* The crossing corners of the long runs (slow and cold, fast and hot at low supply, resistors against transistors) were run on the circuit of commit 98e71cf for the start-up offsets, crossings, trim lines, slew and count targets (Corvane long runs, section 8), not in CI. That circuit has the start-up block and the power-down stage that this revision replaced.
+* Sign-off notes that an operating point of the loop, PSRR, noise and power-down benches converged only through ngspice's transient fallback. The loop, PSRR and noise benches take that point on purpose from a 200 us transient that wakes the macro, by the gear method, print it, and fail unless it is the running state, with VREF in range, STARTED high and every start-up logic node at its rail. The power-down bench checks no such state. In three of its nine runs in the signoff run of commit 4b733e7 (ss at PTAT 8, ff at PTAT 0 and 8) its running macro reached its operating point through the fallback after gmin and source stepping had failed, and the row takes the mean from 20 us after entry.
+* The crossing corners of the long runs (slow and cold, fast and hot at low supply, resistors against transistors) were run on the circuit of commit 98e71cf for the start-up offsets, crossings, trim lines, slew and count targets (Corvane long runs, section 8), not in CI. That circuit has the start-up block and the power-down stage that this revision replaced, as schematic.
 * The model is compared with the transistors on VREF across temperature at the corner supply. Its line term is fitted at 27 C alone, and its start-up is two poles fitted to one transistor wake-up at PTAT 8. It does not reproduce the brief swing of VREF below VSS after PD falls, its brown-out level is a fixed parameter rather than a fit to the undervoltage lockout, and it is not compared with the start-up and brown-out cases of section 5.
 * The sequencer's GDS from the stock flow was not checked by DRC or LVS, its tie cell was not given the placement padding that the kit's npc.2 rule can need, and both of its timing corners were read with the flow's one SPEF at nominal RC. The asynchronous clear is timed against a 200 ns bound from PD and STARTED.
+* The top cell's antennas, density and fill were not checked, and no chip-level integration (power grid, pin access by a router) was tried with its LEF.
 * Ageing, electromigration, ESD and latch-up were not examined. Of the effects of radiation, only the threshold shift of section 7 was simulated.

@@ -231,3 +231,34 @@ Three changes to the core were simulated with the shifted bench at tt on 2026-12
      - TC 25.45 and 23.43 ppm/C, one rise, margin 69.39 degrees or more
 
 The unequal R1 strings help only with MN1 close to starving. Sweeps of the whole macro at fixed codes, outside the bench, reached about 1.5% at R1B of 1.3 times R1A, but with a TC of about 1800 ppm/C or with no operating point at all. The best trimmed figure is 3.28% at tt, against 3.29% for the core as it stands, so none of the changes was taken into the drawn core. The 2% row is out of reach for a core whose falling term is a MOS gate voltage. It would take a falling term that does not follow the MOS threshold, such as the emitter-base voltage of a vertical PNP, at the cost of the all-MOS core, and that was not simulated. The row stands in signoff/pending with the figures of the CI run.
+
+7. Failures met in drawing the hard macro
+=========================================
+
+Each failure below was met while drawing the start-up block, the power-down stage and the top cell, in `signoff run` of the leaf or macro configuration or in `signoff sim` runs of one bench at one corner on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS of the first top cell found 99 nfet_01v8 against 77 and 145 nets against 99, and the core's 10 um pair fingers came out 9.99 um wide (signoff/corvane_macro.toml)
+     - Magic names each generated device cell with a pseudo-random suffix that repeats from run to run, so the leaf scripts, which run one after another in build/layout, wrote different devices under the same cell names. Each leaf's own GDS was right, but the top cell reads the leaves' .mag files and took whichever device cell had been written last.
+     - Every generated cell is renamed after the leaf that owns it (tcl/layout_rows.tcl). The top cell then matched 282 devices and 12 ports.
+   * - DRC of the top cell found via2 enclosure faults at the two tap straps (KLayout via2.5, Magic via2.4a)
+     - The second-metal stub from the core's left edge ended at the centre of its via, and the riser above it was 0.4 um wide.
+     - The stub runs 0.3 um past the via and a third-metal pad of 0.5 by 0.6 um covers it.
+   * - The trim, model and shifted benches stopped with "a measure failed" at ss (signoff sim on commit 35a3c6b)
+     - With the four leaves extracted, ngspice reported that dynamic gmin stepping had failed before true gmin stepping converged, and the check for a failed measure took any line that ended in "failed".
+     - Only a line of ngspice's own failed meas counts (tests in tests/test_model.tcl). The three benches then met their rows at ss.
+   * - The start-up bench took 263 s at ff, against about 300 s for the longest run (signoff sim on commit 35a3c6b)
+     - With the start-up block and the power-down stage extracted, the slow supply ramp took 150 to 170 s of it, after the fast ramp and the residual case.
+     - The slow ramp is a bench of its own (creep) with its own three rows, at the start-up bars.
+   * - The release-level bench of the start-up block read a false point in a DC sweep and 6% high in a fast transient (signoff/corvane_startup.toml)
+     - The DC sweep took 100 s and landed with HOLD already low. At 1 mV/us the wiring on the detector input delayed RUN.
+     - A coarse pass at 2 mV/us finds where RUN switches, and two passes at 0.1 mV/us around those points read the rising and falling levels. A full sweep at 0.1 mV/us gave the same 136.9 nA at tt.
+   * - The planted fault that leaves out the VG pull-up no longer reached the simulations
+     - The macro simulates the drawn power-down stage, and the fault patched only its schematic.
+     - The patch removes the device from the schematic and the layout script, and its entry rebuilds the layouts.

@@ -189,8 +189,8 @@ The revision that built the whole specification was reviewed again, with a clean
    * - V6
      - The start-up and power-down stage are not drawn, and Corvane is not yet one drawn macro.
      - serious
-     - Comes with the next revision, which draws both and assembles the top cell.
-     - not covered at this revision.
+     - Both are drawn like the core and the OTA, each with its own analog configuration and one row. The top cell places the four leaves, joins them with straps on fixed tracks, labels the pins at its top edge and writes a LEF, and every bench of the macro simulates the four leaves extracted. The estimated loads between the blocks are sized from the drawn straps.
+     - signoff/corvane_startup.toml (release level), signoff/corvane_pd.toml (VREF hold in sleep) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, VREF of the extracted top, tap wiring with the straps, planted strap fault) in CI.
    * - V7
      - Against a peer reference on the same benches, Corvane draws 34 to 36 uA against 2.2 uA and is 85 472 um2 for core and OTA against 6 703 um2.
      - minor
@@ -205,4 +205,4 @@ The revision that built the whole specification was reviewed again, with a clean
 4. Open at this revision
 ========================
 
-The output noise stretch row is missed after three recorded attempts. The shifted-threshold row shift_vref is missed after three recorded attempts, because the VGS-based CTAT term moves VREF by the threshold shift over the extrapolated VGS (Corvane design notes, section 6). Both are listed in signoff/pending. The start-up and power-down stage are still schematic (V6).
+The output noise stretch row is missed after three recorded attempts. The shifted-threshold row shift_vref is missed after three recorded attempts, because the VGS-based CTAT term moves VREF by the threshold shift over the extrapolated VGS (Corvane design notes, section 6). Both are listed in signoff/pending.

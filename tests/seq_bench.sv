@@ -37,11 +37,12 @@ module seq_bench;
     // -------------------------------------------------------------------------
     // Transistor wake-up figures that the model bench prints at tt, ss and ff
     // (started_us, release_fraction, settle_us, discharge_ns), with the supply
-    // and temperature of each corner. STARTED is its last rise.
+    // and temperature of each corner, from the signoff run of commit 4b733e7.
+    // STARTED is its last rise.
     //           set   STARTED_US  RELEASE  SETTLE_US  DISCHARGE_NS  VDD     TEMP
-    seq_timing #("tt", 5.128,      0.803,   2.582,     11.4,         1.80,   27.0) typical (clock, done[0], checks[0], failures[0]);
-    seq_timing #("ss", 5.466,      0.602,   3.152,     13.3,         1.62,  -40.0) slow    (clock, done[1], checks[1], failures[1]);
-    seq_timing #("ff", 5.473,      0.995,   2.000,     12.4,         1.98,  125.0) fast    (clock, done[2], checks[2], failures[2]);
+    seq_timing #("tt", 5.899,      0.806,   2.388,     13.1,         1.80,   27.0) typical (clock, done[0], checks[0], failures[0]);
+    seq_timing #("ss", 6.568,      0.610,   2.437,     16.4,         1.62,  -40.0) slow    (clock, done[1], checks[1], failures[1]);
+    seq_timing #("ff", 6.234,      0.999,   1.262,     13.6,         1.98,  125.0) fast    (clock, done[2], checks[2], failures[2]);
 
     // -------------------------------------------------------------------------
     // Summary

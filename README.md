@@ -2,7 +2,9 @@
 
 Corvane is a 0.5 V reference hard macro for a SKY130 power-management chip. It feeds the buck and LDO error amplifiers and the supervisors, and it is parked in power-down between bursts. The circuit is an all-MOS current-mode bandgap. Weak-inversion nfet_01v8 devices at 8:1 replace the junctions, three matched pfet_01v8 mirrors share one gate line (VG), and res_high_po unit resistors sum a PTAT and a CTAT current into the output string. A two-stage Miller OTA holds the split-string taps equal, and its pMOS output stage from VDD lets VG follow VDD above the loop crossover. The PTAT trim (4 bits) sets the slope and the output trim (3 bits) the value. A start-up block regulates the core until it hands over to the OTA and then raises STARTED once, a power-down stage parks the macro while PD is high or VDD is too low, and a 1 MHz SystemVerilog sequencer raises READY a pin-set number of cycles after STARTED.
 
-The core and the OTA are drawn in Magic from the kit's device generators, and every bench simulates them extracted (capacitance only). The start-up block and the power-down stage are still schematic, and the wires between blocks carry estimated loads. A real-number SystemVerilog model follows the transistors within 1 mV. Corvane 0.5 V reference macro, datasheet, in doc/, gives the pins, the operation, every figure over the corners, the trim tables, the shifted-threshold mode, the model, the sequencer's checks, the layout and what was not verified.
+The four analog leaves are drawn in Magic from the kit's device generators and joined in one top cell, corvane, of 379.5 by 325.8 um (123 661 um2), with its pins on third metal at the top edge and a LEF. Every bench simulates the four leaves extracted (capacitance only), with the straps between them as estimated loads sized from the extracted top cell. A real-number SystemVerilog model follows the transistors within 1 mV. Corvane 0.5 V reference macro, datasheet, in doc/, gives the pins, the operation, every figure over the corners, the trim tables, the shifted-threshold mode, the model, the sequencer's checks, the layout and what was not verified.
+
+![Top cell](doc/corvane.png)
 
 ## 1. Block diagram and pins
 
@@ -42,33 +44,36 @@ The pins of the analog macro (subcircuit corvane) and of the sequencer are liste
 
 ## 2. Results
 
-The table gives the main figures of the CI run of commit 832369e at the three corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C), with 2 pF on VREF. Extracted means the core and the OTA extracted with the start-up block and the power-down stage as schematic, so the sign-off table labels those rows "met on the schematic". The datasheet, section 4, gives the rest.
+The table gives the main figures of the signoff runs of commit 4b733e7 at the three corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C), with 2 pF on VREF. Extracted means the four leaves extracted, and the sign-off table labels every row so. The datasheet, section 4, gives the rest.
 
 | Parameter | Result | Limit | Unit | Source |
 |---|---|---|---|---|
 | VREF before trim, tt | 0.4990 | 0.495 to 0.505 | V | extracted |
 | VREF before trim, every corner | 0.4957 to 0.5089 | 0.45 to 0.55 | V | extracted |
 | TC after trim, -40 to 125 C, box method, worst supply | 26.25 to 30.68 | at most 100 (stretch 50) | ppm/C | extracted |
-| Line regulation, 1.62 to 1.98 V | 0.437 to 0.541 | at most 8 | mV | extracted |
-| VREF mismatch sigma before trim, 30 seeds at tt | 4.34 | at most 5 | mV | extracted |
+| Line regulation, 1.62 to 1.98 V | 0.437 to 0.542 | at most 8 | mV | extracted |
+| VREF mismatch sigma before trim, 30 seeds at each corner | 3.90 to 4.81 | at most 5 | mV | extracted |
 | Supply current, tt, PTAT 0 to 15 | 34.10 to 36.14 | at most 40 | uA | extracted |
-| Power-down current, 20 to 45 us after entry | at most 0.0084 | at most 0.5 | uA | extracted |
-| Wake-up to VREF within 0.5% with READY high, COUNT 8 | 16.02 to 16.03 | at most 25 | us | extracted |
-| Start-up from zero or residual charge, -40 and 125 C | at most 13.44 | at most 20 | us | extracted |
-| Recovery from a dip to 1.0 V or a 3 us PD pulse | 4.56 to 12.4 | at most 20 | us | extracted |
-| Rises of STARTED, every wake-up and start-up case | 1 | at most 1 | | extracted |
+| Power-down current, 20 to 45 us after entry | at most 0.0087 | at most 0.5 | uA | extracted |
+| Wake-up to VREF within 0.5% with READY high, COUNT 8 | 16.02 to 17.02 | at most 25 | us | extracted |
+| Start-up from zero or residual charge, -40 and 125 C | 7.16 to 14.12 | at most 20 | us | extracted |
+| Recovery from a dip to 1.0 V or a 3 us PD pulse | 5.10 to 13.14 | at most 20 | us | extracted |
+| Rises of STARTED, every wake-up, start-up, creep and brown-out case | 1 | at most 1 | | extracted |
 | Highest VREF, every wake-up and start-up case | at most 0.540 | at most 0.6 | V | extracted |
-| Loop phase margin | 66.13 to 70.21 | at least 50 | deg | extracted |
-| Least PSRR, 10 Hz to 10 MHz | 10.38 to 13.43 | at least 0 | dB | extracted |
-| Output noise, 10 Hz to 100 kHz | 124.0 to 138.7 | at most 100 (stretch, missed) | uVrms | extracted |
+| Loop phase margin | 65.94 to 70.07 | at least 50 | deg | extracted |
+| Least PSRR, 10 Hz to 10 MHz | 10.63 to 13.76 | at least 0 | dB | extracted |
+| Output noise, 10 Hz to 100 kHz | 124.1 to 138.8 | at most 100 (stretch, missed) | uVrms | extracted |
 | VREF change under shifted thresholds | 3.29 to 3.44 | at most 2 (missed) | % | extracted |
-| TC under shifted thresholds | 26.73 to 31.21 | at most 100 | ppm/C | extracted |
+| TC under shifted thresholds | 25.85 to 31.21 | at most 100 | ppm/C | extracted |
 | Model against the transistors, VREF across temperature | 0.696 to 0.866 | at most 2 | mV | model |
 | Sequencer testbench and reset test, failed checks and unknown outputs | 0 and 0 | 0 | | RTL with the model |
 | Sequencer worst setup and hold slack, stock flow | 199.46 and 0.203 | at least 0 | ns | routed sequencer |
-| Wiring capacitance on TAPA or TAPB | 0.149 | at most 0.5 | pF | extracted |
+| Wiring capacitance on TAPA or TAPB, leaves and straps | 0.232 | at most 0.5 | pF | extracted top cell |
+| VREF of the extracted top cell after a wake-up | 0.4957 to 0.5089 (0.4990 at tt) | 0.45 to 0.55 (0.495 to 0.505 at tt) | V | extracted top cell |
 | Core VREF where TAPA equals TAPB, core alone | 0.4970 to 0.5101 | 0.45 to 0.55 | V | extracted core |
 | OTA open-loop DC gain into 13 pF | 98.3 to 100.5 | at least 60 | dB | extracted OTA |
+| Start-up release level in sense current, block alone | 112.8 to 157.2 | 10 to 250 | nA | extracted start-up |
+| VREF held in sleep against 1 uA, power-down stage alone | 1.97 to 2.66 | at most 20 | mV | extracted power-down stage |
 
 ## 3. Sign-off
 
@@ -87,18 +92,18 @@ The specification check of signoff/corvane.toml took 705 s and its planted fault
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the macro |
 | flow/ | the stock OpenROAD flow's settings and constraints for the sequencer, and the script that runs it and times the routed block |
-| layout/ | the Magic scripts that draw the core and the OTA from the kit's device generators, and the picture script |
-| benches/ | ngspice testbenches (one deck a start-up case under benches/startup), their Tcl post scripts, the trim search, the shifted-threshold bench, the model fit and the sequencer benches' runner |
+| layout/ | the Magic scripts that draw the four leaves from the kit's device generators and the top cell from the leaves, and the picture script |
+| benches/ | ngspice testbenches of the macro (one deck a start-up case under benches/startup), their Tcl post scripts, the trim search, the shifted-threshold bench, the model fit and the sequencer benches' runner, and the benches of each drawn leaf and of the top cell (its VREF and the extracted capacitance of its straps) |
 | tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, dB magnitude, settling, STARTED rises, curve bend, extracted net capacitance) |
 | tcl/points.tcl, tcl/model_fit.tcl | settled operating points of the whole macro from a wake-up, and the fit of the model's parameters |
 | tcl/shift.tcl | the threshold probe and the kit's shift parameters |
 | tcl/ngspice.tcl | deck assembly and ngspice runs for the command benches |
-| tcl/layout_rows.tcl | row, track and terminal procedures shared by the layout scripts |
+| tcl/layout_rows.tcl | row placement, track, drawing and labelling procedures shared by the leaf scripts |
 | tcl/cases.tcl | tree copies, netlist edits and signoff output readers for the long runs |
 | runs/ | the long runs outside CI and their configuration of crossing corners |
 | tests/ | the sequencer testbench and reset test, tests of the measurement, model-fit and long-run code and of the co-simulation, with their inputs in tests/cases, and the planted faults in tests/faults |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its plots and generated tables, design review, design notes with the records of the shifted-threshold attempts, the results of the long runs and the model's trim linearity |
+| signoff/ | the sign-off configurations (the macro's rows, one for each drawn leaf and one for the top cell), the locked limits and the pending list |
+| doc/ | the datasheet with its plots, layout pictures and generated tables, design review, design notes with the records of the shifted-threshold attempts, the results of the long runs and the model's trim linearity |
 
 ## 5. Tools and use
 
@@ -106,10 +111,10 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
+| `make` | builds the sequencer and the layouts and runs the whole macro waking at typical, printing VREF, the STARTED time and the wake-up time |
 | `make test` | runs the measurement and co-simulation tests, then `signoff run` on each configuration in signoff/ |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow, printing the routing violations and the worst setup and hold slack over the slow and fast corners |
-| `make layout` | runs each script in layout/ through Magic into build/layout (GDS, .mag and the core's centroid offsets) |
+| `make layout` | runs each script in layout/ through Magic into build/layout (GDS and .mag of each cell, the core's centroid offsets and the top cell's LEF), and writes the top level less its wire loads for the top cell's LVS |
 | `make pictures` | renders each drawn cell to doc/CELL.png through KLayout's Python module |
 | `make plots SPEC=... RUN=...` | draws the datasheet's plots and writes its characteristics table from the spec folder of one sign-off run (build/signoff/corvane/spec after `make test`), naming the run |
 | `make mismatch300` | wakes 300 mismatch samples from power-down at tt and ss, outside CI |
