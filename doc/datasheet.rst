@@ -128,7 +128,7 @@ R0 is 5.5 units fixed in series with 1, 1/2, 1/4 and 1/8 of a unit, each shorted
      - 6.375 to 5.500 in steps of 0.125
      - (3 bits only)
 
-The best codes are found per part. At the three corners the trim search of the signoff run of commit 4b733e7 chose the codes below, the PTAT code by the least box TC from -40 to 125 C and the output code as the one nearest 0.5 V at 20 C.
+The best codes are found per part. At the three corners the trim search of the CI run of commit b90849f chose the codes below, the PTAT code by the least box TC from -40 to 125 C and the output code as the one nearest 0.5 V at 20 C.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ The model gives VREF at all 128 codes across temperature in Corvane trim lineari
 4.1 Main figures
 ----------------
 
-Unless noted, the figures below come from the signoff run of commit 4b733e7, with all four leaves (core, OTA, start-up block and power-down stage) drawn and simulated as extracted (capacitance only), VREF loaded with 2 pF. Sign-off labels every row extracted. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search of section 3.3. Rows that follow the bias current run at PTAT codes 0, 8 and 15, and the minimum and maximum are taken over the codes and corners. The source column says whether the figure comes from the four extracted leaves or from the model.
+Unless noted, the figures below come from the CI run of commit b90849f, with all four leaves (core, OTA, start-up block and power-down stage) drawn and simulated as extracted (capacitance only), VREF loaded with 2 pF. Sign-off labels every row extracted. The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistance and capacitance, and ff at 1.98 V and 125 C with low. Rows held at the best trim code run the trim search of section 3.3. Rows that follow the bias current run at PTAT codes 0, 8 and 15, and the minimum and maximum are taken over the codes and corners. The source column says whether the figure comes from the four extracted leaves or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +381,7 @@ The typical column is tt at PTAT 8 where the row runs at several codes. The star
 4.2 Mismatch
 ------------
 
-VREF before trim spreads with a sigma of 4.34 mV at tt, 4.81 mV at ss and 3.90 mV at ff over the 30 fixed-seed samples at each corner of the signoff run of commit 4b733e7, against the limit of 5 mV. In the long runs of Corvane long runs, section 9 (commit 0ce4a5c, whose core and OTA are those of this revision, with the previous start-up block and power-down stage), 300 samples gave 4.28 mV at tt and 4.75 mV at ss with the core and the OTA extracted. The table gives the spread of each source alone at tt, on the schematic, where the whole macro gave 4.09 mV.
+VREF before trim spreads with a sigma of 4.34 mV at tt, 4.81 mV at ss and 3.90 mV at ff over the 30 fixed-seed samples at each corner of the CI run of commit b90849f, against the limit of 5 mV. In the long runs of Corvane long runs, section 9 (commit 0ce4a5c, whose core and OTA are those of this revision, with the previous start-up block and power-down stage), 300 samples gave 4.28 mV at tt and 4.75 mV at ss with the core and the OTA extracted. The table gives the spread of each source alone at tt, on the schematic, where the whole macro gave 4.09 mV.
 
 .. list-table::
    :header-rows: 1
@@ -416,12 +416,12 @@ The shares add up to about 118 %, and the cause of the excess was not examined. 
 4.3 Every figure of the sign-off run
 ------------------------------------
 
-Every figure that the rows of the specification judged in the signoff run of commit 4b733e7, at each corner and code, is listed in Corvane electrical characteristics, which doc/characteristics.tcl generated from that run.
+Every figure that the rows of the specification judged in the CI run of commit b90849f, at each corner and code, is listed in Corvane electrical characteristics, which doc/characteristics.tcl generated from that run.
 
 5. Start-up, wake-up and power-down
 ===================================
 
-The wake-up at tt and PTAT 8 with COUNT = 8, from the wake-up bench of the signoff run of commit 4b733e7, is shown below.
+The wake-up at tt and PTAT 8 with COUNT = 8, from the wake-up bench of the CI run of commit b90849f, is shown below.
 
 .. image:: wakeup.png
 
@@ -522,12 +522,12 @@ Stability is shown by Tian's method with voltage and current injection at the OT
 
 .. image:: loop.png
 
-The margin is 65.94 to 70.07 degrees over PTAT 0, 8 and 15 and the three corners, the least at ss and PTAT 0, with the crossover at 152 to 171 kHz (the signoff run of commit 4b733e7). The bench takes its operating point from a 200 us transient that wakes the macro and fails unless that point is the running state.
+The margin is 65.94 to 70.07 degrees over PTAT 0, 8 and 15 and the three corners, the least at ss and PTAT 0, with the crossover at 152 to 171 kHz (the CI run of commit b90849f). The bench takes its operating point from a 200 us transient that wakes the macro and fails unless that point is the running state.
 
 6.2 Supply rejection
 --------------------
 
-The PSRR bench takes VREF against a 1 V AC signal on VDD with the 2 pF load, at the operating point of a wake-up as in the loop bench. The table gives the rejection at PTAT 8 in the signoff run of commit 4b733e7.
+The PSRR bench takes VREF against a 1 V AC signal on VDD with the 2 pF load, at the operating point of a wake-up as in the loop bench. The table gives the rejection at PTAT 8 in the CI run of commit b90849f.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +564,7 @@ The least rejection lies near 300 kHz, above the loop crossover, where the loop 
 6.3 Noise
 ---------
 
-The output noise from 10 Hz to 100 kHz is 130 uVrms at tt, 124 uVrms at ss and 139 uVrms at ff, from .noise of the analog macro with the 2 pF load at the operating point of a wake-up (the signoff run of commit 4b733e7). It misses the stretch row of 100 uVrms. The density is about 4 uV/sqrt(Hz) at 10 Hz, falling to about 0.4 uV/sqrt(Hz) above 10 kHz. The noise bench ranks devices of the OTA first among its per-device contributions, and the design notes (section 3) give the split of an earlier run.
+The output noise from 10 Hz to 100 kHz is 130 uVrms at tt, 124 uVrms at ss and 139 uVrms at ff, from .noise of the analog macro with the 2 pF load at the operating point of a wake-up (the CI run of commit b90849f). It misses the stretch row of 100 uVrms. The density is about 4 uV/sqrt(Hz) at 10 Hz, falling to about 0.4 uV/sqrt(Hz) above 10 kHz. The noise bench ranks devices of the OTA first among its per-device contributions, and the design notes (section 3) give the split of an earlier run.
 
 .. image:: noise.png
 
@@ -575,7 +575,7 @@ Ionising dose shifts the thresholds of thin-oxide devices. A 1 Grad TID-Tolerant
 
 The kit scales these parameters with the device's width and length. The bench therefore reads the threshold that arrives on a probe of one core finger of each type (nfet_01v8 of 10 by 2 um, pfet_01v8 of 10 by 16 um) at the corner's temperature, and fails unless the shift has the intended sign and size. At these finger sizes the shift is within 2% of the parameter. Smaller devices shift further. The pMOS parameter of -20 mV moves a minimum-size pfet_01v8 by about 91 mV, and at W = 1 and L = 0.5 the shift is 1.5 times the parameter for nMOS and 1.7 times for pMOS (Corvane design notes, section 5).
 
-The table gives the figures of the shifted bench of the signoff run of commit 4b733e7 at each corner. Raised means the nMOS VT and the pMOS \|VT\| both higher.
+The table gives the figures of the shifted bench of the CI run of commit b90849f at each corner. Raised means the nMOS VT and the pMOS \|VT\| both higher.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +636,7 @@ model/corvane_model.sv is a real-number SystemVerilog model of the macro. It eva
 
 with R1 = 21 units, R0 and R2 from the tables of section 3.3, and VGS and n as parabolas in temperature about 27 C. PD grounds VREF with one time constant, and a start-up of two poles raises STARTED at the transistor delay with VREF at the transistor release level, and settles VREF into 0.5% at the transistor settling time.
 
-The model bench fits these parameters at each corner from operating points of the whole macro (PTAT codes 0 and 15 at -40, 45 and 125 C, and code 8 at 27 C on three supplies) and a transistor wake-up, runs the model in Icarus, and compares it with transistor points that the fit did not use: -40 to 125 C at the best codes, and at PTAT codes 0 and 15 with output code 4. Each operating point is the end of a settled 40 us wake-up, as in the trim search. The table gives the fitted parameters and the worst difference in the signoff run of commit 4b733e7.
+The model bench fits these parameters at each corner from operating points of the whole macro (PTAT codes 0 and 15 at -40, 45 and 125 C, and code 8 at 27 C on three supplies) and a transistor wake-up, runs the model in Icarus, and compares it with transistor points that the fit did not use: -40 to 125 C at the best codes, and at PTAT codes 0 and 15 with output code 4. Each operating point is the end of a settled 40 us wake-up, as in the trim search. The table gives the fitted parameters and the worst difference in the CI run of commit b90849f.
 
 .. list-table::
    :header-rows: 1
@@ -704,7 +704,7 @@ The model bench fits these parameters at each corner from operating points of th
 
 The best codes of the model equal those of the transistor trim search at every corner. The fitted n of about 1.8 is larger than the slope factor of the weak-inversion pair alone, because the fit puts into it every term of the circuit that changes with the PTAT code. Those terms were not separated.
 
-A planted fault crosses PTAT[3] and PTAT[2] at the core. It leaves the fit points at codes 0 and 15 untouched, so the fit follows the transistors there, but the model then misses VREF at the best codes by 20.65 to 21.34 mV over the three corners (faults check of the signoff run of commit 4b733e7).
+A planted fault crosses PTAT[3] and PTAT[2] at the core. It leaves the fit points at codes 0 and 15 untouched, so the fit follows the transistors there, but the model then misses VREF at the best codes by 20.65 to 21.34 mV over the three corners (faults check of the CI run of commit b90849f).
 
 9. Sequencer
 ============
@@ -716,9 +716,9 @@ The sequencer is a two-flop synchroniser of STARTED, a 4-bit counter and the REA
 
    * - Check
      - Method
-     - Result in the signoff run of commit 4b733e7
+     - Result in the CI run of commit b90849f
    * - Self-checking testbench, failed checks (limit 0)
-     - Icarus, the RTL around the model with the wake-up timing that the model bench gave at tt, ss and ff in the signoff run of commit 4b733e7; READY on exactly edge 3 + COUNT after STARTED at every COUNT, READY low while PD is high or STARTED low, VREF within 0.5% while READY is high from COUNT 2 up, a PD pulse shorter than the count, a re-enable from half VREF, and a brown-out during a count and with READY high
+     - Icarus, the RTL around the model with the wake-up timing that the model bench gave at tt, ss and ff in the CI run of commit b90849f; READY on exactly edge 3 + COUNT after STARTED at every COUNT, READY low while PD is high or STARTED low, VREF within 0.5% while READY is high from COUNT 2 up, a PD pulse shorter than the count, a re-enable from half VREF, and a brown-out during a count and with READY high
      - 0 of 81 087 checks
    * - Reset test, unknown outputs (limit 0)
      - Icarus, the RTL alone from PD high and from PD and STARTED both low at time zero, every input driven
@@ -733,14 +733,14 @@ The sequencer is a two-flop synchroniser of STARTED, a 4-bit counter and the REA
      - as above, on the synchroniser at the fast corner
      - 0.203 ns
 
-Two planted faults guard these checks. The counter compared with COUNT - 1 raises READY one edge early and fails the testbench, and a clear on PD alone leaves READY unknown after a start with PD and STARTED low and fails the reset test. In the faults check of the CI run of commit 832369e they gave 388 failed checks and 75 unknown samples.
+Two planted faults guard these checks. The counter compared with COUNT - 1 raises READY one edge early and fails the testbench, and a clear on PD alone leaves READY unknown after a start with PD and STARTED low and fails the reset test. In the faults check of the CI run of commit b90849f they gave 387 failed checks and 75 unknown samples.
 
 10. Layout
 ==========
 
 The macro is drawn in Magic by five scripts in layout/, one a leaf and one for the top cell. The leaves place the kit's device generators in rows and join them with second-metal tracks in a channel above and below each row and third-metal spines at the right, through procedures that the four scripts share. The core places the mirrors as 9 fingers in the pattern A B C C A B B C A, the weak-inversion pair as a 3 by 3 array of equal units with MN1 in the centre, and the resistors as one array of interleaved unit columns with a dummy unit at each end. The OTA's input pair is an interdigitated A B B A array in one n-well tied to its common source. The start-up block and the power-down stage are rows of single devices, with each pMOS row in one n-well. Each leaf labels its ports at its top edge (the core's TAPA and TAPB at its left edge) and the nets that benches probe on their spines.
 
-The table gives the size of each leaf and the rows of its own analog configuration. In the signoff runs of commit 4b733e7 every configuration passed with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match by netgen, and the table gives the figures of their rows in those runs.
+The table gives the size of each leaf and the rows of its own analog configuration. In the CI run of commit b90849f every configuration passed with zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match by netgen, and the table gives the figures of their rows in those runs.
 
 .. list-table::
    :header-rows: 1
@@ -827,7 +827,7 @@ The following were not run, or were run only in part, on this revision.
 * Extraction is capacitance only. Wire resistance and inductance are not extracted.
 * Mismatch is judged on 30 fixed-seed samples at each of tt, ss and ff in CI. The 300-sample runs of section 4.2 are long runs outside CI, and the contribution of each source was found on the schematic only.
 * The output noise stretch row is missed at 124 to 139 uVrms against 100 uVrms, after three recorded attempts (Corvane design notes, section 3). The noise figure comes from .noise on the analog macro alone, so the clocked sequencer's noise is not included.
-* Sign-off notes that an operating point of the loop, PSRR, noise and power-down benches converged only through ngspice's transient fallback. The loop, PSRR and noise benches take that point on purpose from a 200 us transient that wakes the macro, by the gear method, print it, and fail unless it is the running state, with VREF in range, STARTED high and every start-up logic node at its rail. The power-down bench checks no such state. In three of its nine runs in the signoff run of commit 4b733e7 (ss at PTAT 8, ff at PTAT 0 and 8) its running macro reached its operating point through the fallback after gmin and source stepping had failed, and the row takes the mean from 20 us after entry.
+* Sign-off notes that an operating point of the loop, PSRR, noise and power-down benches converged only through ngspice's transient fallback. The loop, PSRR and noise benches take that point on purpose from a 200 us transient that wakes the macro, by the gear method, print it, and fail unless it is the running state, with VREF in range, STARTED high and every start-up logic node at its rail. The power-down bench checks no such state. In three of its nine runs in the CI run of commit b90849f (ss at PTAT 8, ff at PTAT 0 and 8) its running macro reached its operating point through the fallback after gmin and source stepping had failed, and the row takes the mean from 20 us after entry.
 * The crossing corners of the long runs (slow and cold, fast and hot at low supply, resistors against transistors) were run on the circuit of commit 98e71cf for the start-up offsets, crossings, trim lines, slew and count targets (Corvane long runs, section 8), not in CI. That circuit has the start-up block and the power-down stage that this revision replaced, as schematic.
 * The model is compared with the transistors on VREF across temperature at the corner supply. Its line term is fitted at 27 C alone, and its start-up is two poles fitted to one transistor wake-up at PTAT 8. It does not reproduce the brief swing of VREF below VSS after PD falls, its brown-out level is a fixed parameter rather than a fit to the undervoltage lockout, and it is not compared with the start-up and brown-out cases of section 5.
 * The sequencer's GDS from the stock flow was not checked by DRC or LVS, its tie cell was not given the placement padding that the kit's npc.2 rule can need, and both of its timing corners were read with the flow's one SPEF at nominal RC. The asynchronous clear is timed against a 200 ns bound from PD and STARTED.

@@ -44,7 +44,7 @@ The pins of the analog macro (subcircuit corvane) and of the sequencer are liste
 
 ## 2. Results
 
-The table gives the main figures of the signoff runs of commit 4b733e7 at the three corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C), with 2 pF on VREF. Extracted means the four leaves extracted, and the sign-off table labels every row so. The datasheet, section 4, gives the rest.
+The table gives the main figures of the CI run of commit b90849f at the three corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C), with 2 pF on VREF. Extracted means the four leaves extracted, and the sign-off table labels every row so. The datasheet, section 4, gives the rest.
 
 | Parameter | Result | Limit | Unit | Source |
 |---|---|---|---|---|
@@ -77,12 +77,12 @@ The table gives the main figures of the signoff runs of commit 4b733e7 at the th
 
 ## 3. Sign-off
 
-`.ci/run` on a clean clone of commit 832369e took 923 s on this machine (8 cores). It ended in SIGNOFF PASS on signoff/corvane_core.toml and signoff/corvane_ota.toml (DRC, LVS and their own rows, with the core's layout fault) and in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification, the model, the sequencer's testbench, reset test and flow, and the four planted faults), because two rows stand in signoff/pending after three recorded attempts each (Corvane design notes, sections 3 and 6):
+`.ci/run` on a clean clone of commit b90849f took 1198 s on this machine (8 cores), and 288 tests of the measurement, model-fit, long-run and co-simulation code passed. It ended in SIGNOFF PASS on the five configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml and corvane_pd.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification, the model, the sequencer's testbench, reset test and flow, and the four planted faults), because two rows stand in signoff/pending after three recorded attempts each (Corvane design notes, sections 3 and 6):
 
 * the output noise stretch row, 124 to 139 uVrms against 100 uVrms, which gates nothing;
 * the shifted-threshold row, VREF moved by 3.29 to 3.44% against 2%, because the CTAT term is the VGS of MN1 and moves with the nMOS threshold.
 
-The specification check of signoff/corvane.toml took 705 s and its planted faults 165 s. The longest single simulation run was the start-up run at ff and -40 C, 231 s from its first file to its last with eight workers busy, against the 30 minutes that a run may take.
+The specification check of signoff/corvane.toml took 896 s and its planted faults 194 s. The longest single simulation runs were the trim search at ss (283 s from its first file to its last, with eight workers busy), at tt (270 s) and at ff (251 s), and the shifted bench at ss (253 s), against the 30 minutes that a run may take.
 
 ## 4. Files
 
