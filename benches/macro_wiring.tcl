@@ -2,8 +2,9 @@
 # macro_wiring.tcl -- extracted capacitance of the top cell's straps
 # ------------------------------------------------------------------------------
 # A strap's share of a macro net is what the extracted top cell holds on that
-# net less what the drawn leaves hold on their ports of it. The nets inside
-# the top cell carry the schematic's names under XBODY.
+# net less what the drawn leaves hold on their ports of it. In the extracted
+# top cell VG and VREF keep their names, and every other macro net is named
+# under XBODY.
 
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
@@ -28,12 +29,13 @@ set joins {
     VREF {corvane_core VREF corvane_pd VREF}
 }
 
-# names in the extracted top cell
-set top_name {VG vg VREF VREF}
+# name in the extracted top cell
+proc top_name {net} {
+    set kept {VG vg VREF VREF}
+    expr {[dict exists $kept $net] ? [dict get $kept $net] : "xbody_[string tolower $net]"}
+}
 
-set top [measure::net_capacitance $text corvane [lmap {net ports} $joins {
-    expr {[dict exists $top_name $net] ? [dict get $top_name $net] : "xbody_[string tolower $net]"}
-}]]
+set top [measure::net_capacitance $text corvane [lmap {net ports} $joins {top_name $net}]]
 
 # each leaf's share of its ports
 foreach {net ports} $joins {
@@ -46,8 +48,7 @@ dict for {leaf ports} $leaf_ports {
 }
 
 foreach {net ports} $joins {
-    set name [expr {[dict exists $top_name $net] ? [dict get $top_name $net] : "xbody_[string tolower $net]"}]
-    set total [dict get $top $name]
+    set total [dict get $top [top_name $net]]
     set leaves 0.0
     foreach {leaf port} $ports {
         set leaves [expr {$leaves + [dict get $share($leaf) $port]}]

@@ -98,8 +98,7 @@ set row_count [place_rows $rows]
 # Nets and tracks
 # ------------------------------------------------------------------------------
 # R, the detector's high-impedance node, takes the spine between VDD and VSS,
-# away from RUN and SD. NB has no device here. It takes the last spine, and a
-# stub of it at the top edge carries the port.
+# away from RUN and SD. NB has no device here, and takes the last spine.
 
 set ports  {VDD VSS VG TAPA TAPB S1 PB NB NS SLH SLB STARTED}
 set probes {RUN HOLD SD R}
@@ -112,7 +111,6 @@ set top_edge [stack_rows $row_count]
 # ------------------------------------------------------------------------------
 
 draw_rows corvane_startup $row_count
-dict lappend spine_span NB [expr {$top_edge - 1.0}]
 draw_spines $ports $top_edge
 
 # ------------------------------------------------------------------------------

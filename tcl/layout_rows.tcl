@@ -264,7 +264,8 @@ proc place_rows {rows} {
 # ------------------------------------------------------------------------------
 # A channel is one side of one row. Nets found in more than one channel, ports
 # and probed nets run to a third-metal spine right of the rows, and the nets
-# in last take the spines furthest right in any case. Nets in left run to the
+# in last take the spines furthest right in any case. A port that no device
+# of the cell touches still gets a spine. Nets in left run to the
 # left edge instead, and their tracks all end at one x, so that their straps
 # have one length.
 
@@ -285,11 +286,11 @@ proc assign_tracks {row_count ports probes {last {}} {left {}}} {
     set spine_start [expr {$widest + 2.0}]
 
     set spine_nets {}
-    foreach net [lsort [dict keys $net_channels]] {
+    foreach net [lsort -unique [concat [dict keys $net_channels] $ports]] {
         if {$net in $last || $net in $left} {
             continue
         }
-        if {[dict size [dict get $net_channels $net]] > 1 || $net in $ports || $net in $probes} {
+        if {$net in $ports || $net in $probes || [dict size [dict get $net_channels $net]] > 1} {
             lappend spine_nets $net
         }
     }
@@ -348,6 +349,7 @@ proc draw_rows {name row_count} {
     load $name
     snap internal
     box values 0 0 0 0
+    set spine_span [dict create]
 
     foreach item $placed {
         lassign $item row child orientation cx cy
@@ -372,12 +374,17 @@ proc draw_rows {name row_count} {
     }
 }
 
-# Port spines reach the top edge.
+# Port spines reach the top edge. A port with no track keeps a stub of 1 um
+# at the top edge, which carries its label.
 proc draw_spines {ports top_edge} {
     global spine_nets spine_x spine_span spine_half spine_range
     foreach net $spine_nets {
         set sx [dict get $spine_x $net]
-        set ys [dict get $spine_span $net]
+        if {[dict exists $spine_span $net]} {
+            set ys [dict get $spine_span $net]
+        } else {
+            set ys [list [expr {$top_edge - 1.0}]]
+        }
         set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set high [expr {$net in $ports ? $top_edge : max([tcl::mathfunc::max {*}$ys] + 0.3, $low + 1.0)}]
         rect m3 [expr {$sx - $spine_half}] $low [expr {$sx + $spine_half}] $high
