@@ -77,12 +77,12 @@ The table gives the main figures of the CI run of commit b90849f at the three co
 
 ## 3. Sign-off
 
-`.ci/run` on a clean clone of commit b90849f took 1198 s on this machine (8 cores), and 288 tests of the measurement, model-fit, long-run and co-simulation code passed. It ended in SIGNOFF PASS on the five configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml and corvane_pd.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification, the model, the sequencer's testbench, reset test and flow, and the four planted faults), because two rows stand in signoff/pending after three recorded attempts each (Corvane design notes, sections 3 and 6):
+`.ci/run` on a clean clone of commit 5edbbbb took 1212 s on this machine (8 cores), and 288 tests of the measurement, model-fit, long-run and co-simulation code passed. Every figure of that run equals the one of the CI run of commit b90849f that the tables give. It ended in SIGNOFF PASS on the five configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml and corvane_pd.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification, the model, the sequencer's testbench, reset test and flow, and the four planted faults), because two rows stand in signoff/pending after three recorded attempts each (Corvane design notes, sections 3 and 6):
 
 * the output noise stretch row, 124 to 139 uVrms against 100 uVrms, which gates nothing;
 * the shifted-threshold row, VREF moved by 3.29 to 3.44% against 2%, because the CTAT term is the VGS of MN1 and moves with the nMOS threshold.
 
-The specification check of signoff/corvane.toml took 896 s and its planted faults 194 s. The longest single simulation runs were the trim search at ss (283 s from its first file to its last, with eight workers busy), at tt (270 s) and at ff (251 s), and the shifted bench at ss (253 s), against the 30 minutes that a run may take.
+The specification check of signoff/corvane.toml took 915 s and its planted faults 178 s. The longest single simulation runs were the trim search at ss (315 s from its first file to its last, with eight workers busy), at tt (296 s) and at ff (271 s), and the shifted bench at ss (245 s), against the 30 minutes that a run may take. The trim search at ss is above the aim of 300 s for the longest run, and within a quarter of that time-out.
 
 ## 4. Files
 
