@@ -87,6 +87,7 @@ plots:
 	@test -n "$(RUN)" || { echo "make: plots needs RUN, a name for that run"; exit 1; }
 	$(TCLSH) doc/plots.tcl $(SPEC) "$(RUN)"
 	$(TCLSH) doc/characteristics.tcl $(SPEC) "$(RUN)"
+	$(TCLSH) doc/run_times.tcl $(SPEC) "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -18,10 +18,12 @@ VDD  vdd  0 {vdd}
 VDIG vdig 0 {vdig}
 VPD  pd_source 0 0
 XDPD pd_source pd vdig 0 logic_driver
+VFI  filter_source 0 0
+XDFI filter_source filter vdig 0 logic_driver
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim={trim_code}
 
 * The OTA drives vgo, the mirrors and start-up sit on vg.
-XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started vg vgo corvane_body
+XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started vg vgo corvane_body
 CL   vref 0 2p
 
 * injection pair, Vi positive at the VG line and Ii driving into it

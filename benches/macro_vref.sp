@@ -16,9 +16,13 @@ VDIG vdig 0 {vdig}
 * PD falls at 2 us
 VPD  pd_source 0 pwl(0 {vdig} 2u {vdig} {2u+edge} 0)
 XDPD pd_source pd vdig 0 logic_driver
+* FILTER low, so the bypass holds VREF on the core tap and the point settles
+* within the window. The filtered offset is the filter_leak row's.
+VFI  filter_source 0 0
+XDFI filter_source filter vdig 0 logic_driver
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
 
-XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane
 CL   vref 0 2p
 
 .control

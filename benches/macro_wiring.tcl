@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 # A strap's share of a macro net is what the extracted top cell holds on that
 # net less what the drawn leaves hold on their ports of it. In the extracted
-# top cell VG and VREF keep their names, and every other macro net is named
-# under XBODY.
+# top cell VG and the pins VREF and FILTER keep their names, and every other
+# macro net is named under XBODY.
 
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
@@ -16,22 +16,24 @@ set text [measure::read_text $env(SIGNOFF_NETLIST) macro_wiring.tcl]
 
 # leaf ports on each macro net
 set joins {
-    VG   {corvane_core VG corvane_ota OUT corvane_startup VG corvane_pd VG}
-    TAPA {corvane_core TAPA corvane_ota INN corvane_startup TAPA}
-    TAPB {corvane_core TAPB corvane_ota INP corvane_startup TAPB}
-    S1   {corvane_ota S1 corvane_startup S1 corvane_pd S1}
-    PB   {corvane_ota PB corvane_startup PB corvane_pd PB}
-    NB   {corvane_ota NB corvane_startup NB corvane_pd NB}
-    NS   {corvane_ota NS corvane_startup NS corvane_pd NS}
-    PDH  {corvane_ota PDH corvane_pd PDH}
-    SLH  {corvane_startup SLH corvane_pd SLH}
-    SLB  {corvane_startup SLB corvane_pd SLB}
-    VREF {corvane_core VREF corvane_pd VREF}
+    VG     {corvane_core VG corvane_ota OUT corvane_startup VG corvane_pd VG}
+    TAPA   {corvane_core TAPA corvane_ota INN corvane_startup TAPA}
+    TAPB   {corvane_core TAPB corvane_ota INP corvane_startup TAPB}
+    S1     {corvane_ota S1 corvane_startup S1 corvane_pd S1}
+    PB     {corvane_ota PB corvane_startup PB corvane_pd PB}
+    NB     {corvane_ota NB corvane_startup NB corvane_pd NB}
+    NS     {corvane_ota NS corvane_startup NS corvane_pd NS}
+    PDH    {corvane_ota PDH corvane_pd PDH}
+    SLH    {corvane_startup SLH corvane_pd SLH}
+    SLB    {corvane_startup SLB corvane_pd SLB corvane_filter SLB}
+    VRAW   {corvane_core VREF corvane_pd VRAW corvane_filter VRAW}
+    VREF   {corvane_filter VREF}
+    FILTER {corvane_filter FILTER}
 }
 
 # name in the extracted top cell
 proc top_name {net} {
-    set kept {VG vg VREF VREF}
+    set kept {VG vg VREF VREF FILTER FILTER}
     expr {[dict exists $kept $net] ? [dict get $kept $net] : "xbody_[string tolower $net]"}
 }
 

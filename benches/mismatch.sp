@@ -14,9 +14,13 @@ VDD  vdd  0 {vdd}
 VDIG vdig 0 {vdig}
 VPD  pd_source 0 pwl(0 {vdig} 2u {vdig} 2.02u 0)
 XDPD pd_source pd vdig 0 logic_driver
+* FILTER low, so the bypass holds VREF on the core tap and the point settles
+* within the window. The filtered offset is the filter_leak row's.
+VFI  filter_source 0 0
+XDFI filter_source filter vdig 0 logic_driver
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat=8 trim=4
 
-XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane
 CL   vref 0 2p
 
 .control

@@ -105,8 +105,10 @@ puts $channel [join [list \
     "VDIG vdig 0 $supply" \
     "VPD  pd_source 0 pwl(0 $supply 2u $supply 2.005u 0 40u 0 40.005u $supply)" \
     "XDPD pd_source pd vdig 0 logic_driver" \
+    "VFI  filter_source 0 0" \
+    "XDFI filter_source filter vdig 0 logic_driver" \
     "XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat=8 trim=4" \
-    "XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane" \
+    "XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane" \
     "CL   vref 0 2p" \
     "" \
     ".control" \

@@ -42,6 +42,8 @@ module model_points #(
         .PD      (pd),
         .PTAT    (ptat),
         .TRIM    (trim),
+        .FILTER  (1'b0),
+        .VRAW    (),
         .VREF    (vref),
         .STARTED (started)
     );

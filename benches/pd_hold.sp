@@ -1,9 +1,10 @@
-Corvane power-down stage alone, VREF hold in sleep
+Corvane power-down stage alone, core tap hold in sleep
 * ------------------------------------------------------------------------------
-* pd_hold.sp -- power-down stage alone, VREF held against 1 uA
+* pd_hold.sp -- power-down stage alone, VRAW held against 1 uA
 * ------------------------------------------------------------------------------
 * 1 uA is far above what gate loads leak at 125 C and covers the mean current
-* that a supervisor's comparator can kick back into VREF.
+* that a supervisor's comparator can kick back into VREF, which reaches VRAW
+* through the output filter's bypass in sleep.
 .include ../design/corvane_pd.spice
 .include include/logic_driver.spice
 .param vdig = 1.8
@@ -46,9 +47,9 @@ VDIG  vdig 0 {vdig}
 
 VPD   pd_in 0 {vdig}
 XDPD  pd_in pd vdig 0 logic_driver
-XDUT  vdd 0 pd pdh pdb slh slb vg s1 vref pb nb ns corvane_pd
+XDUT  vdd 0 pd pdh pdb slh slb vg s1 vraw pb nb ns corvane_pd
 XBIAS vdd 0 pdh pb nb ns bench_bias
-IKICK 0 vref 1u
+IKICK 0 vraw 1u
 
 * ------------------------------------------------------------------------------
 * Lockout release
@@ -59,15 +60,15 @@ IKICK 0 vref 1u
 VRAMP vramp 0 pwl(0 0 200u {vdd})
 VPDR  pdr_in 0 0
 XDPDR pdr_in pdr vdig 0 logic_driver
-XRAMP vramp 0 pdr pdhr pdbr slhr slbr vgr s1r vrefr pbr nbr nsr corvane_pd
+XRAMP vramp 0 pdr pdhr pdbr slhr slbr vgr s1r vrawr pbr nbr nsr corvane_pd
 XBR   vramp 0 pdhr pbr nbr nsr bench_bias
 
 .control
-save v(vref) v(vramp) v(xramp.uvl)
+save v(vraw) v(vramp) v(xramp.uvl)
 tran 100n 200u
-meas tran vref_avg avg v(vref) from=150u to=200u
-let vref_hold_mv = 1e3 * vref_avg
-echo "vref_hold_mv = $&vref_hold_mv"
+meas tran vraw_avg avg v(vraw) from=150u to=200u
+let vraw_hold_mv = 1e3 * vraw_avg
+echo "vraw_hold_mv = $&vraw_hold_mv"
 let uvl_half = v(xramp.uvl) - 0.5 * v(vramp)
 meas tran release_v find v(vramp) when uvl_half=0 fall=last
 echo "uvlo_release_v = $&release_v"

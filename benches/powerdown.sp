@@ -23,10 +23,12 @@ VPDE  pde 0 pwl(0 0 5u 0 5.02u {vdig})
 XDPDE pde pd_entry vdig 0 logic_driver
 VPDS  pds 0 {vdig}
 XDPDS pds pd_static vdig 0 logic_driver
+VFI   filter_source 0 {vdig}
+XDFI  filter_source filter vdig 0 logic_driver
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
 
-XENTRY  vdd_entry  0 pd_entry  p3 p2 p1 p0 t2 t1 t0 vref_entry  started_entry  corvane
-XSTATIC vdd_static 0 pd_static p3 p2 p1 p0 t2 t1 t0 vref_static started_static corvane
+XENTRY  vdd_entry  0 pd_entry  filter p3 p2 p1 p0 t2 t1 t0 vref_entry  started_entry  corvane
+XSTATIC vdd_static 0 pd_static filter p3 p2 p1 p0 t2 t1 t0 vref_static started_static corvane
 CLE vref_entry  0 2p
 CLS vref_static 0 2p
 

@@ -2,8 +2,9 @@
 # startup.tcl -- start-up cases in turn, READY and STARTED watched
 # ------------------------------------------------------------------------------
 # Each case is a deck of its own under benches/startup, with its own
-# sequencer. Its settling is the time from its supply or PD event to VREF
-# within 0.5% of the value at its end. READY high after the event while VDD
+# sequencer and LOWNOISE high. Its settling is the time from its supply or PD
+# event to VREF within 0.5% of the core tap's value at its end, because the
+# filtered tail of VREF outlasts the window. READY high after the event while VDD
 # is in range and VREF is outside that band fails the case, which is then
 # printed at 1000 us. Before the event a running macro sees the supply fall or
 # PD rise, where VREF leaves the band a few ns before READY can follow.
@@ -44,18 +45,38 @@ foreach name $argv {
     dict set chosen $name [dict get $known $name]
 }
 
-# The header sets the supply and the logic level, and the PTAT code where a
-# row asks for one.
+# The header sets the supply and the logic level, and the PTAT code and the
+# mode where a row asks for them.
 set drop {vdd vdig}
 if {[info exists env(SIGNOFF_PTAT_CODE)]} {
     lappend drop ptat_code
+}
+if {[info exists env(SIGNOFF_LOWNOISE)]} {
+    lappend drop lownoise
+}
+
+# The mode of a case: the row's, or else the deck's own default
+proc case_lownoise {deck} {
+    global env
+    if {[info exists env(SIGNOFF_LOWNOISE)]} {
+        return [expr {int($env(SIGNOFF_LOWNOISE))}]
+    }
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param\s+lownoise\s*=\s*([01])\s*$} $text -> value]} {
+        error "startup: [file tail $deck] sets no lownoise of 0 or 1"
+    }
+    return $value
 }
 
 foreach {name window} $chosen {
     lassign $window start event
     set run [file join $folder $name]
     file mkdir $run
-    set body [ngspice::deck_body [file join $root benches startup $name.sp] $drop]
+    set deck [file join $root benches startup $name.sp]
+    set lownoise [case_lownoise $deck]
+    set body [ngspice::deck_body $deck $drop]
     set body [ngspice::link_rtl $run $body $root]
     ngspice::run startup $name $run [list "Corvane start-up, $name" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" {*}$body ".end"]
@@ -64,7 +85,7 @@ foreach {name window} $chosen {
     # Waveforms
     # ------------------------------------------------------------------------------
     set table [measure::read_table [file join $run $name.txt]]
-    foreach vector {v(vdd) v(vref) v(ready) v(started)} {
+    foreach vector {v(vdd) v(vref) v(ready) v(started) v(filter) v(xdut.xbody.vraw)} {
         if {![dict exists $table $vector]} {
             error "startup: no $vector in $name.txt"
         }
@@ -74,8 +95,10 @@ foreach {name window} $chosen {
     set vref    [dict get $table v(vref)]
     set ready   [dict get $table v(ready)]
     set started [dict get $table v(started)]
+    set filter  [dict get $table v(filter)]
+    set vraw    [dict get $table v(xdut.xbody.vraw)]
     set stop    [lindex $times end]
-    set final   [measure::interp $times $vref [expr {$stop - 0.1e-6}]]
+    set final   [measure::interp $times $vraw [expr {$stop - 0.1e-6}]]
 
     set after_times {}
     set after_vref {}
@@ -93,7 +116,14 @@ foreach {name window} $chosen {
     # ------------------------------------------------------------------------------
     # Figures
     # ------------------------------------------------------------------------------
-    set settle [measure::settle_time $times $vref $event $stop $final $tolerance]
+    # A case still outside the band at its end is printed at 1000 us as well.
+    if {[catch {measure::settle_time $times $vref $event $stop $final $tolerance} settle]} {
+        if {![string match {*still outside the band*} $settle]} {
+            error $settle
+        }
+        puts "$name: VREF still outside the band at the end of the window"
+        set settle 1e-3
+    }
     set early [measure::ready_early $after_times $after_vref $after_ready $after_vdd \
         $final $tolerance [expr {min($vdd_min, 0.999 * [lindex $vdd end])}] \
         [expr {0.5 * [lindex $vdd end]}]]
@@ -102,12 +132,34 @@ foreach {name window} $chosen {
         expr {$time >= $start ? $value : [continue]}
     }] max]
 
-    puts [format "%s: settled %.2f us, READY early %.3f us, peak %.4f V, STARTED rose %d times" \
-        $name [expr {$settle * 1e6}] [expr {$early * 1e6}] $peak [llength $rises]]
+    # With LOWNOISE high FILTER must engage after the last release, with VREF
+    # caught up. A supply that creeps can release the macro before it reaches
+    # its value. With LOWNOISE low FILTER must never rise.
+    set engaged [measure::rises $times $filter $vdd $floor $start $stop]
+    if {!$lownoise} {
+        if {[llength $engaged]} {
+            error "startup: FILTER rose [llength $engaged] times with LOWNOISE low in $name"
+        }
+        set filter_note "LOWNOISE low"
+    } else {
+        if {![llength $engaged] || ![llength $rises] || [lindex $engaged end] <= [lindex $rises end]} {
+            error "startup: FILTER did not rise after the last rise of STARTED in $name"
+        }
+        set t_filter [lindex $engaged end]
+        set t_open [measure::edge_start $times $filter $vdd $t_filter 0.1]
+        set catchup [expr {1e3 * abs([measure::interp $times $vref $t_open] - [measure::interp $times $vraw $t_open])}]
+        set filter_note [format "FILTER at %.2f us with VREF %.3f mV off" [expr {($t_filter - $event) * 1e6}] $catchup]
+    }
+
+    puts [format "%s: settled %.2f us, READY early %.3f us, peak %.4f V, STARTED rose %d times, %s" \
+        $name [expr {$settle * 1e6}] [expr {$early * 1e6}] $peak [llength $rises] $filter_note]
     if {$early > 0} {
         set settle 1e-3
     }
     puts [format "startup_us = %.3f" [expr {$settle * 1e6}]]
     puts [format "vref_peak_v = %.4f" $peak]
     puts [format "started_rises = %d" [llength $rises]]
+    if {$lownoise} {
+        puts [format "filter_catchup_mv = %.4f" $catchup]
+    }
 }

@@ -15,9 +15,11 @@ VDIG vdig 0 {vdig}
 * pins
 VPD  pds  0 0
 XDPD pds pd vdig 0 logic_driver
+VFI  filter_source 0 {vdig}
+XDFI filter_source filter vdig 0 logic_driver
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim=4
 
-XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane
 CL   vref 0 2p
 
 .control

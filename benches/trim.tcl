@@ -69,27 +69,17 @@ foreach temp $line_temps {
 }
 
 # ------------------------------------------------------------------------------
-# Smoothness and the 5 C sweep
+# Smoothness
 # ------------------------------------------------------------------------------
 # A point off the curve shows as a bend of several times what the curve's own
-# bow allows, and as a box TC that a finer sweep at the corner supply does not
-# repeat. Either stops the bench, because the TC would then not be the
-# circuit's. Below 10 ppm/C the sweep may differ by 1 ppm/C.
+# bow allows, and stops the bench, because the TC would then not be the
+# circuit's. The 5 C sweep at the corner supply is the trimsweep bench's.
 set bend [measure::worst $bends]
 puts [format "bend_ratio = %.3f" $bend]
 if {$bend > 2} {
     error "trim: the trimmed curve bends [format %.1f $bend] times as much as its bow allows"
 }
-set sweep_temps {}
-for {set temp -40} {$temp <= 125} {incr temp 5} {
-    lappend sweep_temps $temp
-}
-set sweep [points::simulate trim sweep $folder [lmap temp $sweep_temps {list $ptat $trim $supply $temp}]]
-set tc_sweep [measure::box_tc $sweep_temps $sweep 20]
-puts [format "tc_sweep_ppm = %.2f" $tc_sweep]
-if {abs($tc_sweep - $tc_grid) > max(0.1 * $tc_grid, 1.0)} {
-    error "trim: the 5 C sweep gives [format %.2f $tc_sweep] ppm/C against [format %.2f $tc_grid] ppm/C on the grid"
-}
 
-puts [format "tc_ppm = %.2f" [measure::worst [concat $tc_values [list $tc_sweep]]]]
+puts [format "tc_grid_ppm = %.2f" $tc_grid]
+puts [format "tc_ppm = %.2f" [measure::worst $tc_values]]
 puts [format "line_mv = %.3f" [measure::worst $line_values]]

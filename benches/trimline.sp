@@ -20,9 +20,13 @@ VDIG vdig 0 pwl(0 {vdd} 40u {vdd} 42u 1.62 100u 1.62 102u 1.80 160u 1.80 162u 1.
 * PD falls at 5 us
 VPD  pd_source 0 pwl(0 {vdd} 5u {vdd} 5.02u 0)
 XDPD pd_source pd vdig 0 logic_driver
+* FILTER low, so the bypass holds VREF on the core tap and the point settles
+* within the window. The filtered offset is the filter_leak row's.
+VFI  filter_source 0 0
+XDFI filter_source filter vdig 0 logic_driver
 
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim={trim_code}
-XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane
 CL   vref 0 2p
 
 .control

@@ -8,6 +8,7 @@ Corvane wake-up with the sequencer
 .include include/corvane_seq_io.spice
 .param ptat_code = 8
 .param trim_code = 4
+.param lownoise  = 1
 .param vdig      = 1.8
 .param edge      = 5n
 
@@ -36,27 +37,35 @@ XDC2 count_low  count2 vdig 0 logic_driver
 XDC1 count_low  count1 vdig 0 logic_driver
 XDC0 count_low  count0 vdig 0 logic_driver
 
+* LOWNOISE, static
+VLN  lownoise_source 0 {vdig*lownoise}
+XDLN lownoise_source lownoise vdig 0 logic_driver
+
 XPIN p3 p2 p1 p0 t2 t1 t0 vdig 0 trim_pins ptat={ptat_code} trim={trim_code}
-XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane
+XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane
 CL   vref 0 2p
-XSEQ clk pd started count3 count2 count1 count0 ready vdig 0 corvane_seq_io
+XSEQ clk pd started lownoise count3 count2 count1 count0 ready filter vdig 0
++    corvane_seq_io
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20n 60u 0 20n
-wrdata wakeup.txt v(pd) v(vref) v(started) v(ready) v(vdd)
+wrdata wakeup.txt v(pd) v(vref) v(started) v(ready) v(vdd) v(filter) v(xdut.xbody.vraw)
 meas tran t_pd      when v(pd)=0.5*v(vdig) fall=1
 meas tran t_started when v(started)=0.5*v(vdig) rise=1
 meas tran t_ready   when v(ready)=0.5*v(vdig) rise=1
 meas tran vref_v    find v(vref) at=59.9u
+* Final is the core tap, because VREF's filtered tail outlasts the window.
 * VREF may settle from below without ever leaving the band on the high side,
 * so settling is the last time its distance from final crosses the band edge.
-let outside = abs(v(vref) - vref_v) - 0.005*vref_v
+meas tran vraw_v    find v(xdut.xbody.vraw) at=59.9u
+let outside = abs(v(vref) - vraw_v) - 0.005*vraw_v
 meas tran t_settle when outside=0 cross=last
 let wake_us = (max(t_ready, t_settle) - t_pd)*1e6
 let started_us = (t_started - t_pd)*1e6
 meas tran vref_peak_v max v(vref) from=5u to=59.9u
+meas tran vref_least_v min v(vref) from=5u to=59.9u
 meas tran tail_node find v(xdut.xbody.xota.tail) at=59.9u
 let tail_vsd_v = v(vdd)[length(v(vdd))-1] - tail_node
 echo "wake_us = $&wake_us"

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Junctions: AD = AS = 0.29 W and PD = PS = 2 (W + 0.29 nf) on every MOS.
 
-.subckt corvane_pd VDD VSS PD PDH PDB SLH SLB VG S1 VREF PB NB NS
+.subckt corvane_pd VDD VSS PD PDH PDB SLH SLB VG S1 VRAW PB NB NS
 
 * PD buffer
 XMB1   PDB  PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,8 +47,11 @@ XMPU   VG   SLB  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * S1 is held at VDD, so the output device is off on entry and at wake-up
 XMCL   S1   SLB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VREF to ground
-XMRD   VREF SLH  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Core tap to ground
+* The clamp sits on VRAW, ahead of the output filter, because its leakage at
+* 125 C would otherwise flow through RF and pull VREF down by a millivolt or
+* more. VREF empties through the filter's bypass, which conducts in sleep.
+XMRD   VRAW SLH  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Bias line clamps

@@ -262,3 +262,34 @@ Each failure below was met while drawing the start-up block, the power-down stag
    * - The planted fault that leaves out the VG pull-up no longer reached the simulations
      - The macro simulates the drawn power-down stage, and the fault patched only its schematic.
      - The patch removes the device from the schematic and the layout script, and its entry rebuilds the layouts.
+
+8. Failures met in the filtered output
+======================================
+
+Each failure below was met while adding the output filter, in `signoff run` of the filter leaf's configuration or in `signoff sim` runs of one bench at one corner on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS of the drawn filter leaf failed on its four MIM capacitors (signoff/corvane_filter.toml)
+     - Magic extracts a MIM capacitor with its top plate first, and the schematic listed VSS first, so LVS read VSS as the top plate.
+     - The schematic lists VREF, the top plate, first, as the OTA's Miller capacitor does. The kit's model is the same either way round.
+   * - The noise bench read 39 mV between VREF and VRAW at the filtered operating point at tt
+     - The operating point was the end of ngspice's transient fallback (optran) with FILTER high, which charges VREF through RF for only 200 us, about 2.5 time constants. It is not a DC solution.
+     - The wide-band point comes first from the wake-up transient, and the filtered point is solved from it by Newton and gmin stepping, and must hold the same core tap within 50 uV (points::check_mode_states, with tests). The offset is then 4 uV at tt.
+   * - VREF minus VRAW at FILTER's rise read 0.46 mV at ss against 0.5 mV
+     - The first sample after FILTER crossed half its supply already held the charge that the bypass injects as it opens, which moves VRAW by about 0.2 mV for a few hundred ns.
+     - The catch-up is read at the start of FILTER's edge, the last sample at or below a tenth of its supply (measure::edge_start, with tests), and is about 1 uV there. The injected step is the filter_step row's.
+   * - The close of the bypass after the filtered charge kick read a 0.54 mV step in the mode-change bench at tt
+     - VREF still held about 0.8 mV of the 10 fC kick 20 us after it, and closing the bypass returned VREF to VRAW at once.
+     - That close is printed but left out of filter_step, whose steps come from the closes and opens with VREF on VRAW.
+   * - Start-up and brown-out recovery took about 2.4 us longer at tt and 3.2 us longer at ss than before the filter (17.36 us at ss, 125 C against 20)
+     - During a wake-up the bypass conducts, so CF and the 2 pF load sit on the core's tap, whose output resistance is about 100 to 180 kohm.
+     - No change. The rows keep a margin of 2.6 us, and CF is at the small end of its budget.
+   * - With LOWNOISE high the creep case at ss missed the start-up bar at -40 and 125 C (READY high with VREF 0.6% low when VDD reached 1.62 V, signoff sim on 2026-12-24), and met it at tt and ff
+     - The macro releases at about 1.45 V while the supply still creeps, and below 1.62 V the core tap follows the supply by about 40 mV/V. The filter engages 8 cycles after READY and VREF then lags the tap by RF CF, about 94 us at ss.
+     - Not fixed, one attempt. The creep row runs with LOWNOISE low, as a mode register holds it out of reset, and the case with LOWNOISE high stays in as the stretch row creep_filtered, listed in signoff/pending. The datasheet asks for LOWNOISE to be set once VDD is in range.

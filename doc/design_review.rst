@@ -202,7 +202,87 @@ The revision that built the whole specification was reviewed again, with a clean
      - As V5. The sink-line kick stops on a replica of the line's own diode, and STARTED rises only after a timer that follows the hand-over. The detector falls at half its rising level while it holds the core, and at about 0.4 of the final sense current once released, so that the core cannot rest at a fraction of its current with STARTED high.
      - wakeup, startup and brownout benches, rows started_once, started_once_startup and started_once_brownout (at most 1 rise), and the shifted bench.
 
-4. Open at this revision
+4. Findings on the single-release start-up and the filtered output
+==================================================================
+
+The revision with the single-release start-up was reviewed with a clean clone run on a slower machine and runs held outside the project (W1 to W6), and the plan of the filtered output was reviewed by working its limits, errors and mode changes against its budgets (F1 to F7). The table below keeps each finding with its fix and the bench, test or make target that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - A clean clone took 42 min on a machine about three times slower than the one whose CI run the README records, and its longest run took 691 s.
+     - minor
+     - No design change. The 5 C sweep left the trim bench for a bench of its own (trimsweep), which repeats the code search, so that no run exceeds 300 s on the machine of the recorded run. The README records the wall time of each bench and of the longest run.
+     - CI from a clean clone, timed, in the README.
+   * - W2
+     - The mismatch row was judged at tt only, while the specification holds every binding row at every corner.
+     - serious
+     - The lock names tt, ss and ff for vref_sigma, and the project's copy follows it.
+     - mismatch bench at three corners in CI.
+   * - W3
+     - The crossing corners, the forced OTA offsets, the 300-sample wake-ups and the COUNT sweep were last run before the single-release start-up.
+     - minor
+     - Repeated on the circuit with every leaf extracted, as far as recorded in the long-run record.
+     - doc/long_runs.rst, which names the commit of each run.
+   * - W4
+     - A DC temperature sweep of the macro lands on false points found by gmin stepping.
+     - minor
+     - None in the design. Every figure comes from a settled wake-up. The filtered operating point of the noise and psrr benches is solved from the settled wide-band one and must hold the same core tap within 50 uV.
+     - trim and trimsweep benches, noise and psrr benches, tests of points::check_mode_states.
+   * - W5
+     - VREF dipped to -30 to -35 mV about 1 us after PD fell, before STARTED rose.
+     - minor
+     - None needed for gate loads. CF now sits on VREF through the bypass during every wake-up.
+     - wakeup bench, which prints the least VREF (vref_least_v).
+   * - W6
+     - `make` on a fresh clone stopped because the wake-up run found no layout.
+     - minor
+     - The main job depends on the layouts that it simulates.
+     - `make` on a fresh clone, before `make test`.
+   * - F1
+     - With a 12 pF CF the bypassed time constant at ss is 1.85 us, and VREF is up to 0.79% off at READY.
+     - serious
+     - CF is four MIM units of about 7 pF in all, RF is 84 units of res_high_po (8.4 Mohm at tt), and the bypass opens 8 clock cycles after READY from a sequencer output.
+     - wakeup bench in both modes at every corner and PTAT 0, 8 and 15 (rows wakeup and wakeup_wideband), filter_rc bench of the leaf (row filter_tau), count long run.
+   * - F2
+     - A static FILTER pin opens the bypass as soon as PD falls, and READY rises with VREF 8 to 10% low.
+     - serious
+     - FILTER is a sequencer output, cleared with READY, and the mode is the static sequencer input LOWNOISE.
+     - modes bench (LOWNOISE held high through a wake-up and a PD pulse), sequencer testbench and reset test.
+   * - F3
+     - A final value taken from VREF at the end of a short window hides the settling error of F1.
+     - serious
+     - Every settling figure takes its final value from VRAW, and VREF minus VRAW at the start of FILTER's edge is a row.
+     - wakeup, startup, creep, brownout and count benches, row filter_catchup.
+   * - F4
+     - The power-down clamp's leakage at 125 C moves the filtered VREF by 0.6 to 1.7 mV through RF.
+     - serious
+     - The clamp sits on VRAW, and VREF empties through the bypass, which conducts in sleep.
+     - noise bench, row filter_leak, and the planted fault pd_clamp_on_vref, caught by it.
+   * - F5
+     - The step budget when the bypass opens ignores the noise that CF holds at that instant.
+     - minor
+     - The 0.5 mV budget is for charge injection alone. The held noise is the wide-band output noise from 10 Hz to 10 MHz by .noise, given apart in the datasheet.
+     - modes bench (row filter_step), noise bench (held_noise_uvrms).
+   * - F6
+     - A supervisor that kicks 17 to 35 fC back onto VREF moves it by 1.2 to 2.5 mV for about 100 us in the filtered mode.
+     - minor
+     - The datasheet gives the largest charge that a load may return in the filtered mode.
+     - modes bench, 10 fC in both modes.
+   * - F7
+     - RF over an n-well at VDD would limit the rejection to about 30 dB.
+     - serious
+     - RF is drawn over the substrate inside a VSS ring, apart from the NAND's well, and CF's bottom plate at VSS sits over it.
+     - psrr bench on the extracted leaf, row psrr_filtered (at least 40 dB from 100 kHz to 10 MHz).
+
+5. Open at this revision
 ========================
 
 The output noise stretch row is missed after three recorded attempts. The shifted-threshold row shift_vref is missed after three recorded attempts, because the VGS-based CTAT term moves VREF by the threshold shift over the extrapolated VGS (Corvane design notes, section 6). Both are listed in signoff/pending.

@@ -321,47 +321,54 @@ proc plot_loop {} {
 # Supply rejection and noise
 # ------------------------------------------------------------------------------
 
-# one curve a corner of a column against frequency, through transform
-proc frequency_series {bench suffix file name transform} {
+# one curve a corner of a column against frequency, through transform, in the
+# dash type and with the title suffix of one mode
+proc frequency_series {bench suffix file name transform {dash 1} {mode ""}} {
     set series {}
     foreach {corner label supply} $::corners {
         lassign [read_run_table $bench $corner$suffix $file] path table
         set freqs [column $table frequency $path]
         set values [apply $transform [column $table $name $path]]
-        set data [write_data ${bench}_$corner $freqs $values]
-        lappend series "[quote $data] using 1:2 with lines lw 2\
-            lc rgb [quote [dict get $::colours $corner]] title [quote $label]"
+        set data [write_data ${bench}_[file rootname $file]_$corner $freqs $values]
+        lappend series "[quote $data] using 1:2 with lines lw 2 dt $dash\
+            lc rgb [quote [dict get $::colours $corner]] title [quote "$label$mode"]"
     }
     return $series
 }
 
 # rejection in dB is minus the gain from VDD to VREF
 proc plot_psrr {} {
-    set series [frequency_series psrr _ptat_code_$::ptat supply_ripple.txt v(vref) {{values} {
+    set rejection {{values} {
         lmap gain [measure::magnitude_db $values] {expr {-$gain}}
-    }}]
+    }}
+    set series [concat \
+        [frequency_series psrr _ptat_code_$::ptat supply_ripple.txt v(vref) $rejection 1 ", filtered"] \
+        [frequency_series psrr _ptat_code_$::ptat supply_ripple_wideband.txt v(vref) $rejection 2 ", wide-band"]]
     set commands [header psrr 560]
     append commands \
         "set title 'Supply rejection at VREF, PTAT $::ptat, 2 pF load'\n" \
         [log_frequency_axis] \
         "set ylabel 'PSRR (dB)'\n" \
-        "set key top right\n" \
+        "set key top left\n" \
         "set bmargin 5\n" \
         "plot [join $series ", \\\n     "]\n"
     queue psrr $commands
 }
 
 proc plot_noise {} {
-    set series [frequency_series noise "" noise_density.txt onoise_spectrum {{values} {
+    set density {{values} {
         lmap value $values {expr {1e9 * $value}}
-    }}]
+    }}
+    set series [concat \
+        [frequency_series noise "" noise_density.txt onoise_spectrum $density 1 ", filtered"] \
+        [frequency_series noise "" noise_density_wideband.txt onoise_spectrum $density 2 ", wide-band"]]
     set commands [header noise 560]
     append commands \
-        "set title 'Output noise density at VREF'\n" \
+        "set title 'Output noise density at VREF, both modes'\n" \
         [log_frequency_axis] \
         "set logscale y\n" \
         "set ylabel 'Noise density (nV/√Hz)'\n" \
-        "set key top right\n" \
+        "set key bottom left\n" \
         "set bmargin 5\n" \
         "plot [join $series ", \\\n     "]\n"
     queue noise $commands

@@ -28,3 +28,9 @@ set_output_delay $io_delay -clock CLK [all_outputs]
 set_input_delay 0 -clock CLK [get_ports {PD STARTED}]
 set_max_delay -ignore_clock_latency $io_delay -from [get_ports {PD STARTED}]
 set_false_path -hold -from [get_ports {PD STARTED}]
+
+# Mode select
+# LOWNOISE is a static mode pin taken through two flops, so no path from it is
+# timed.
+set_input_delay 0 -clock CLK [get_ports LOWNOISE]
+set_false_path -from [get_ports LOWNOISE]

@@ -23,7 +23,7 @@ set joins {
         PB PB  NB NB  NS NS
     }
     corvane_core {
-        VDD VDD  VSS VSS  VG VG  TAPA TAPA  TAPB TAPB  VREF VREF
+        VDD VDD  VSS VSS  VG VG  TAPA TAPA  TAPB TAPB  VREF VRAW
         PTAT3 PTAT3  PTAT2 PTAT2  PTAT1 PTAT1  PTAT0 PTAT0
         TRIM2 TRIM2  TRIM1 TRIM1  TRIM0 TRIM0
     }
@@ -33,15 +33,18 @@ set joins {
     }
     corvane_pd {
         VDD VDD  VSS VSS  PD PD  PDH PDH  PDB PDB  SLH SLH  SLB SLB
-        VG VG  S1 S1  VREF VREF  PB PB  NB NB  NS NS
+        VG VG  S1 S1  VRAW VRAW  PB PB  NB NB  NS NS
+    }
+    corvane_filter {
+        VDD VDD  VSS VSS  VRAW VRAW  VREF VREF  FILTER FILTER  SLB SLB
     }
 }
 
 # macro pins, in the order of the subcircuit corvane, with their LEF class
 set pins {
-    VDD power  VSS ground  PD input  PTAT3 input  PTAT2 input  PTAT1 input
-    PTAT0 input  TRIM2 input  TRIM1 input  TRIM0 input  VREF output
-    STARTED output
+    VDD power  VSS ground  PD input  FILTER input  PTAT3 input  PTAT2 input
+    PTAT1 input  PTAT0 input  TRIM2 input  TRIM1 input  TRIM0 input
+    VREF output  STARTED output
 }
 
 # ------------------------------------------------------------------------------
@@ -51,15 +54,15 @@ set pins {
 # third-metal risers join them to the leaf ports. The supplies take wide
 # tracks at the top of the channel.
 
-set leaf_gap     4.0
-set channel_gap  2.0
-set strap_pitch  1.2
-set strap_half   0.25
-set supply_pitch 4.0
-set supply_half  1.0
-set riser_half   0.2
-set pin_pitch    6.0
-set pin_left     6.0
+set leaf_gap       4.0
+set channel_margin 2.0
+set strap_pitch    1.2
+set strap_half     0.25
+set supply_pitch   4.0
+set supply_half    1.0
+set riser_half     0.2
+set pin_pitch      6.0
+set pin_left       6.0
 
 # ------------------------------------------------------------------------------
 # Leaves
@@ -69,11 +72,11 @@ set pin_left     6.0
 # left-edge port a second-metal track starting at x.
 
 proc read_leaf {leaf} {
-    global bounds joins port_at
+    global leaf_bounds joins port_at
     load $leaf
     select top cell
-    set bounds($leaf) [lmap value [box values] {expr {$value * 0.005}}]
-    lassign $bounds($leaf) x0 y0 x1 y1
+    set leaf_bounds($leaf) [lmap value [box values] {expr {$value * 0.005}}]
+    lassign $leaf_bounds($leaf) x0 y0 x1 y1
     foreach {port net} [dict get $joins $leaf] {
         if {[catch {findlabel $port}]} {
             error "corvane.tcl: $leaf has no label $port"
@@ -99,14 +102,24 @@ foreach leaf [dict keys $joins] {
 # The OTA sits left of the core, so that the core's left-edge taps reach its
 # inputs across one gap. The start-up and the power-down stage sit above the
 # core, left of the core's port spines, so that those spines rise past them.
+# The filter sits right of the core on the bottom edge, as far below the
+# supply tracks as the macro allows, and the VREF end of its RF faces the
+# macro's right edge.
 
-proc width {leaf}  { global bounds; expr {[lindex $bounds($leaf) 2] - [lindex $bounds($leaf) 0]} }
-proc height {leaf} { global bounds; expr {[lindex $bounds($leaf) 3] - [lindex $bounds($leaf) 1]} }
+proc width {leaf} {
+    global leaf_bounds
+    expr {[lindex $leaf_bounds($leaf) 2] - [lindex $leaf_bounds($leaf) 0]}
+}
+
+proc height {leaf} {
+    global leaf_bounds
+    expr {[lindex $leaf_bounds($leaf) 3] - [lindex $leaf_bounds($leaf) 1]}
+}
 
 # origin of each leaf so that its lower left corner lands on (x, y)
 proc place {leaf x y} {
-    global bounds origin
-    lassign $bounds($leaf) x0 y0
+    global leaf_bounds origin
+    lassign $leaf_bounds($leaf) x0 y0
     set origin($leaf) [list [snap_um [expr {$x - $x0}]] [snap_um [expr {$y - $y0}]]]
 }
 
@@ -116,6 +129,7 @@ place corvane_core $core_left 0
 set upper_bottom [expr {[height corvane_core] + $leaf_gap}]
 place corvane_startup $core_left $upper_bottom
 place corvane_pd [expr {$core_left + [width corvane_startup] + $leaf_gap}] $upper_bottom
+place corvane_filter [expr {$core_left + [width corvane_core] + $leaf_gap}] 0
 
 # port position in the macro
 proc port_xy {leaf port} {
@@ -165,9 +179,9 @@ foreach {net class} $pins {
 set top_of_leaves 0.0
 foreach leaf [dict keys $joins] {
     lassign $origin($leaf) ox oy
-    set top_of_leaves [expr {max($top_of_leaves, [lindex $bounds($leaf) 3] + $oy)}]
+    set top_of_leaves [expr {max($top_of_leaves, [lindex $leaf_bounds($leaf) 3] + $oy)}]
 }
-set y [expr {$top_of_leaves + $channel_gap}]
+set y [expr {$top_of_leaves + $channel_margin}]
 foreach net [lsort [dict keys $connections]] {
     if {$net in {VDD VSS}} {
         continue
@@ -186,7 +200,7 @@ foreach net {VSS VDD} {
     dict set strap_halves $net $supply_half
     set y [expr {$y + $supply_pitch}]
 }
-set top_edge [expr {$y + $channel_gap}]
+set top_edge [expr {$y + $channel_margin}]
 
 # ------------------------------------------------------------------------------
 # Drawing

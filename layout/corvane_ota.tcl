@@ -49,18 +49,6 @@ set mim_columns     2
 # ------------------------------------------------------------------------------
 # Resistor chains
 # ------------------------------------------------------------------------------
-# Each unit turns back from the one before, so that every node sits on one
-# side of the row. Returns {top bottom} for each unit.
-
-proc series_units {nodes} {
-    set units {}
-    set up 1
-    foreach from [lrange $nodes 0 end-1] to [lrange $nodes 1 end] {
-        lappend units [expr {$up ? [list $from $to] : [list $to $from]}]
-        set up [expr {!$up}]
-    }
-    return $units
-}
 
 set dummy {VSS VSS}
 set rb_nodes {RB0}
@@ -177,27 +165,7 @@ set cap_y [expr {$cap_y + $row_bottom($row)}]
 lassign $bounds(miller) x0 y0 x1 y1
 set stub_reach [expr {$y1}]
 
-set bar_gap   0.6
-set bar_width 1.5
-foreach {net offset sign} [list S1 $mim_top_stub 1 CZ $mim_bottom_stub -1] {
-    set stub_end [expr {$cap_y + $sign * $stub_reach}]
-    set bar_near [expr {$stub_end + $sign * $bar_gap}]
-    set bar_far  [expr {$bar_near + $sign * $bar_width}]
-    set bar_left 1e9
-    for {set column 0} {$column < $mim_columns} {incr column} {
-        set centre [expr {$cap_x + ($column - ($mim_columns - 1) / 2.0) * $mim_column}]
-        set sx [expr {$centre + $offset}]
-        rect m4 $sx [expr {min($stub_end, $bar_near)}] [expr {$sx + $mim_stub_width}] \
-            [expr {max($stub_end, $bar_near)}]
-        set bar_left [expr {min($bar_left, $sx)}]
-    }
-    set spine [dict get $spine_x $net]
-    rect m4 $bar_left [expr {min($bar_near, $bar_far)}] [expr {$spine + 0.3}] \
-        [expr {max($bar_near, $bar_far)}]
-    set bar_y [expr {($bar_near + $bar_far) / 2.0}]
-    rect via3 [expr {$spine - 0.16}] [expr {$bar_y - 0.16}] [expr {$spine + 0.16}] [expr {$bar_y + 0.16}]
-    dict lappend spine_span $net $bar_y
-}
+mim_bars $cap_x $cap_y $stub_reach S1 $mim_top_stub CZ $mim_bottom_stub
 
 draw_spines $ports $top_edge
 

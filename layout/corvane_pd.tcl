@@ -31,7 +31,7 @@ array set shape [list \
 # Placement table
 # ------------------------------------------------------------------------------
 # Rows from the bottom up, each MOS entry {shape drain gate source bulk}. The
-# sleep clamps take the top row, so VG and VREF need only the top channel and
+# sleep clamps take the top row, so VG and VRAW need only the top channel and
 # a short spine to the top edge.
 
 set rows {}
@@ -59,7 +59,7 @@ lappend rows {0 {
 # sleep and bias line clamps with the SLB driver
 lappend rows {1.5 {
     {p1 SLH PDB VDD VDD} {p2 SLB SLH VDD VDD} {pullup VG SLB VDD VDD}
-    {p1 S1 SLB VDD VDD} {p1l1 PB PDB VDD VDD} {n1 VREF SLH VSS VSS}
+    {p1 S1 SLB VDD VDD} {p1l1 PB PDB VDD VDD} {n1 VRAW SLH VSS VSS}
     {n1l1 NB PDH VSS VSS} {n1l1 NS PDH VSS VSS} {n1 SLB SLH VSS VSS}
 }}
 
@@ -74,7 +74,7 @@ set row_count [place_rows $rows]
 # Nets and tracks
 # ------------------------------------------------------------------------------
 
-set ports  {VDD VSS PD PDH PDB SLH SLB VG S1 VREF PB NB NS}
+set ports  {VDD VSS PD PDH PDB SLH SLB VG S1 VRAW PB NB NS}
 set probes {UX UVL}
 
 assign_tracks $row_count $ports $probes

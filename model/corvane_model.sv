@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-// VREF = R2(TRIM) * (VGS(T) / R1 + n(T) VT ln 8 / R0(PTAT)) * (1 + LINE (VDD - VDD_FIT))
+// VRAW = R2(TRIM) * (VGS(T) / R1 + n(T) VT ln 8 / R0(PTAT)) * (1 + LINE (VDD - VDD_FIT))
+// VREF = VRAW / (1 + s FILTER_US) with FILTER high and the reference running
+// VREF = VRAW otherwise, through the bypass across RF
 //
 // Resistances are in units of one res_high_po segment, so the resistor TC and
 // its corner spread cancel. VGS is the diode voltage of MN1 at its operating
@@ -13,7 +15,8 @@
 //
 // The defaults are the model bench's fit of the extracted core and OTA at tt,
 // 27 C and 1.8 V in the CI run of commit 052f629. The bench fits them again at
-// each corner. VDD_RUN is a set value, not a fitted one.
+// each corner. VDD_RUN is a set value, not a fitted one, and FILTER_US is the
+// filter time constant that the filter leaf's bench measures with a 2 pF load.
 
 module corvane_model #(
     // static fit
@@ -32,13 +35,18 @@ module corvane_model #(
     parameter real SETTLE_US    = 3.947,      // STARTED to within 0.5%
     parameter real DISCHARGE_NS = 11.1,       // time constant with PD high
     parameter real VDD_RUN      = 1.30,       // brown-out, STARTED falls below
-    parameter real STEP_NS      = 10.0
+    parameter real STEP_NS      = 10.0,
+
+    // output filter
+    parameter real FILTER_US    = 80.17       // RF (CF + load) of the drawn filter at tt
 ) (
     input  real        VDD,
     input  real        TEMP,
     input  logic       PD,
     input  logic [3:0] PTAT,
     input  logic [2:0] TRIM,
+    input  logic       FILTER,
+    output real        VRAW,
     output real        VREF,
     output logic       STARTED
 );
@@ -86,16 +94,19 @@ module corvane_model #(
     endfunction
 
     // -------------------------------------------------------------------------
-    // Start-up and discharge
+    // Start-up, discharge and filter
     // -------------------------------------------------------------------------
-    // VREF follows its settled value through one pole before STARTED and
+    // VRAW follows its settled value through one pole before STARTED and
     // another after, placed so that it reaches RELEASE at STARTED_US and the
     // 0.5% band SETTLE_US later. PD or a brown-out clears STARTED and restarts
-    // the count, and PD discharges VREF.
+    // the count, and PD discharges VRAW. VREF follows VRAW through FILTER_US
+    // while the filter is in, and equals VRAW whenever the bypass conducts,
+    // which includes power-down.
     //
-    // The state advances every STEP_NS and also at once on PD and VDD, because
-    // a PD pulse can be shorter than a step (VREF halves in under 10 ns). The
-    // interval before an event is integrated in the state that held during it.
+    // The state advances every STEP_NS and also at once on PD, VDD and FILTER,
+    // because a PD pulse can be shorter than a step (VRAW halves in under
+    // 10 ns). The interval before an event is integrated in the state that
+    // held during it.
     real  final_value;
     real  release_level;
     real  rise_ns;
@@ -104,19 +115,24 @@ module corvane_model #(
     real  last_ns;
     logic running;
     logic was_running;
+    logic filtered;
+    logic was_filtered;
 
     initial begin
+        VRAW          = 0.0;
         VREF          = 0.0;
         STARTED       = 1'b0;
         running_ns    = 0.0;
         last_ns       = 0.0;
         was_running   = 1'b0;
+        was_filtered  = 1'b0;
         release_level = (RELEASE < 0.99) ? RELEASE : 0.99;
         rise_ns       = 1000.0 * STARTED_US / $ln(1.0 / (1.0 - release_level));
         settle_ns     = 1000.0 * SETTLE_US / $ln((1.0 - release_level) / 0.005);
     end
 
-    assign running = (PD === 1'b0) && (VDD >= VDD_RUN);
+    assign running  = (PD === 1'b0) && (VDD >= VDD_RUN);
+    assign filtered = running && (FILTER === 1'b1);
 
     task automatic advance;
         real elapsed;
@@ -126,17 +142,25 @@ module corvane_model #(
 
         if (elapsed > 0.0) begin
             if (!was_running) begin
-                VREF = VREF * $exp(-elapsed / DISCHARGE_NS);
+                VRAW = VRAW * $exp(-elapsed / DISCHARGE_NS);
             end else begin
                 running_ns = running_ns + elapsed;
                 if (running_ns >= 1000.0 * STARTED_US)
                     STARTED = 1'b1;
-                VREF = final_value + (VREF - final_value)
+                VRAW = final_value + (VRAW - final_value)
                      * $exp(-elapsed / (STARTED ? settle_ns : rise_ns));
             end
+
+            if (was_filtered)
+                VREF = VRAW + (VREF - VRAW) * $exp(-elapsed / (1000.0 * FILTER_US));
         end
 
-        was_running = running;
+        // bypass across RF
+        if (!was_filtered || !filtered)
+            VREF = VRAW;
+
+        was_running  = running;
+        was_filtered = filtered;
         if (!running) begin
             running_ns = 0.0;
             STARTED    = 1'b0;
@@ -148,7 +172,7 @@ module corvane_model #(
         advance();
     end
 
-    always @(PD or VDD)
+    always @(PD or VDD or FILTER)
         advance();
 
 endmodule

@@ -4,19 +4,22 @@
 
 `timescale 1ns / 1ps
 
-// PINS[6:0] = {COUNT[3:0], STARTED, PD, CLK}. d_cosim maps the first node of
-// its input list to PINS[6], so the instance lists COUNT3 first and CLK last.
+// PINS = {LOWNOISE, COUNT[3:0], STARTED, PD, CLK} and OUTS = {FILTER, READY}.
+// d_cosim maps the first node of each list to the top bit, so the instance
+// lists LOWNOISE first among its inputs and FILTER first among its outputs.
 module corvane_seq_cosim (
-    input  logic [6:0] PINS,
-    output logic [0:0] READY
+    input  logic [7:0] PINS,
+    output logic [1:0] OUTS
 );
 
     corvane_seq sequencer (
-        .CLK     (PINS[0]),
-        .PD      (PINS[1]),
-        .STARTED (PINS[2]),
-        .COUNT   (PINS[6:3]),
-        .READY   (READY[0])
+        .CLK      (PINS[0]),
+        .PD       (PINS[1]),
+        .STARTED  (PINS[2]),
+        .LOWNOISE (PINS[7]),
+        .COUNT    (PINS[6:3]),
+        .READY    (OUTS[0]),
+        .FILTER   (OUTS[1])
     );
 
 endmodule

@@ -443,35 +443,41 @@ proc target_count {} {
 
     set corners {ss_n40C_1v62 ff_125C_1v98}
     set ptats {0 8 15}
-    set counts [range 0 8]
+    set counts [split [range 0 15] ,]
+    set modes {0 1}
     set text [signoff_sim $root [file join $folder count.log] [list \
         runs/long.toml count --corner [join $corners ,] --at ptat_code=[join $ptats ,] \
-        --at count_code=$counts --out [file join $folder signoff]]]
-    set runs_found [bench_runs $text count [expr {[llength $corners] * [llength $ptats] * 9}]]
+        --at count_code=[join $counts ,] --at lownoise=[join $modes ,] --out [file join $folder signoff]]]
+    set runs_found [bench_runs $text count \
+        [expr {[llength $corners] * [llength $ptats] * [llength $counts] * [llength $modes]}]]
 
     set errors [dict create]
     foreach {label values} $runs_found {
         set parts [cases::label_parts $label]
-        set key [list [dict get $parts corner] [expr {int([dict get $parts ptat_code])}]]
+        set key [list [dict get $parts corner] [expr {int([dict get $parts lownoise])}] \
+            [expr {int([dict get $parts ptat_code])}]]
         dict lappend errors $key [expr {int([dict get $parts count_code])}] \
             [cases::figure $values after_ready_pct "count $label"]
     }
     foreach corner $corners {
-        set worst 0
-        foreach ptat $ptats {
-            set pairs [lsort -integer -index 0 -stride 2 [dict get $errors [list $corner $ptat]]]
-            set line [format "%-14s PTAT %2d" $corner $ptat]
-            foreach {code error} [lrange $pairs 0 3] {
-                append line [format "  COUNT %d %s (%.2f %%)" $code [expr {$error <= 0.5 ? "settled" : "not settled"}] $error]
+        foreach mode $modes {
+            set name [expr {$mode ? "LOWNOISE high" : "LOWNOISE low"}]
+            set worst 0
+            foreach ptat $ptats {
+                set pairs [lsort -integer -index 0 -stride 2 [dict get $errors [list $corner $mode $ptat]]]
+                set line [format "%-14s %-13s PTAT %2d" $corner $name $ptat]
+                foreach {code error} [lrange $pairs 0 3] {
+                    append line [format "  COUNT %d %s (%.2f %%)" $code [expr {$error <= 0.5 ? "settled" : "not settled"}] $error]
+                }
+                if {[catch {measure::least_settled [dict keys $pairs] [dict values $pairs] 0.5} least]} {
+                    fail "$corner $name PTAT $ptat: $least"
+                    continue
+                }
+                report "$line  least COUNT $least"
+                set worst [expr {max($worst, $least)}]
             }
-            if {[catch {measure::least_settled [dict keys $pairs] [dict values $pairs] 0.5} least]} {
-                fail "$corner PTAT $ptat: $least"
-                continue
-            }
-            report "$line  least COUNT $least"
-            set worst [expr {max($worst, $least)}]
+            report "$corner $name: least safe COUNT $worst"
         }
-        report "$corner: least safe COUNT $worst"
     }
     close_summary count $start
 }

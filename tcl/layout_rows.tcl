@@ -259,6 +259,51 @@ proc place_rows {rows} {
     return $row_index
 }
 
+# Moves one placed row to the left or right edge of the widest row, with its
+# terminals, tags and capacitors. Called before assign_tracks.
+proc align_row {row side} {
+    global widest placed tagged cap_place row_left row_right row_terminals
+    set shift [snap_um [expr {$side eq "left" ? -$row_left($row) : $widest - $row_right($row)}]]
+
+    set moved {}
+    foreach item $placed {
+        lassign $item index child orientation cx cy
+        if {$index == $row} {
+            set cx [expr {$cx + $shift}]
+        }
+        lappend moved [list $index $child $orientation $cx $cy]
+    }
+    set placed $moved
+
+    set terminals {}
+    foreach terminal $row_terminals($row) {
+        lassign $terminal where x y net
+        lappend terminals [list $where [expr {$x + $shift}] $y $net]
+    }
+    set row_terminals($row) $terminals
+
+    foreach tag [array names tagged] {
+        set places {}
+        foreach place $tagged($tag) {
+            lassign $place index cx cy
+            if {$index == $row} {
+                set cx [expr {$cx + $shift}]
+            }
+            lappend places [list $index $cx $cy]
+        }
+        set tagged($tag) $places
+    }
+    foreach name [array names cap_place] {
+        lassign $cap_place($name) index cx cy
+        if {$index == $row} {
+            set cap_place($name) [list $index [expr {$cx + $shift}] $cy]
+        }
+    }
+
+    set row_left($row)  [expr {$row_left($row) + $shift}]
+    set row_right($row) [expr {$row_right($row) + $shift}]
+}
+
 # ------------------------------------------------------------------------------
 # Nets and tracks
 # ------------------------------------------------------------------------------
@@ -435,4 +480,51 @@ proc write_cell {name} {
     writeall force
     gds write $name.gds
     quit -noprompt
+}
+
+
+# ------------------------------------------------------------------------------
+# Resistor chain
+# ------------------------------------------------------------------------------
+# Each unit turns back from the one before, so that every node joins two
+# neighbouring units on one side of the row. Returns {top bottom} for each unit.
+proc series_units {nodes} {
+    set units {}
+    set up 1
+    foreach from [lrange $nodes 0 end-1] to [lrange $nodes 1 end] {
+        lappend units [expr {$up ? [list $from $to] : [list $to $from]}]
+        set up [expr {!$up}]
+    }
+    return $units
+}
+# ------------------------------------------------------------------------------
+# MIM plate bars
+# ------------------------------------------------------------------------------
+# A row of MIM units centred at X, Y, each plate reached by a fourth-metal stub
+# REACH from the centre. The stubs of each plate join on a bar beside the
+# array that runs to the plate's spine, where a via takes it down. The script
+# sets mim_columns, mim_column (pitch), mim_stub_width and the stub offsets.
+proc mim_bars {x y reach top_net top_offset bottom_net bottom_offset} {
+    global mim_columns mim_column mim_stub_width spine_x spine_span
+    set bar_gap   0.6
+    set bar_width 1.5
+    foreach {net offset sign} [list $top_net $top_offset 1 $bottom_net $bottom_offset -1] {
+        set stub_end [expr {$y + $sign * $reach}]
+        set bar_near [expr {$stub_end + $sign * $bar_gap}]
+        set bar_far  [expr {$bar_near + $sign * $bar_width}]
+        set bar_left 1e9
+        for {set column 0} {$column < $mim_columns} {incr column} {
+            set centre [expr {$x + ($column - ($mim_columns - 1) / 2.0) * $mim_column}]
+            set sx [expr {$centre + $offset}]
+            rect m4 $sx [expr {min($stub_end, $bar_near)}] [expr {$sx + $mim_stub_width}] \
+                [expr {max($stub_end, $bar_near)}]
+            set bar_left [expr {min($bar_left, $sx)}]
+        }
+        set spine [dict get $spine_x $net]
+        rect m4 $bar_left [expr {min($bar_near, $bar_far)}] [expr {$spine + 0.3}] \
+            [expr {max($bar_near, $bar_far)}]
+        set bar_y [expr {($bar_near + $bar_far) / 2.0}]
+        rect via3 [expr {$spine - 0.16}] [expr {$bar_y - 0.16}] [expr {$spine + 0.16}] [expr {$bar_y + 0.16}]
+        dict lappend spine_span $net $bar_y
+    }
 }

@@ -656,6 +656,35 @@ proc measure::rising_edge {times values level} {
 # to t1, and a node that is high at its first judged sample has not risen.
 # Each rise is returned as the time of its first sample above.
 
+# The time of the last sample at or before EDGE where a logic signal was at
+# most FRACTION of its supply, the start of that edge. A signal never that
+# low before EDGE fails.
+proc measure::edge_start {times values supplies edge fraction} {
+    set times [check_numbers $times "edge_start: times" 2]
+    set values [check_numbers $values "edge_start: values" 2]
+    set supplies [check_numbers $supplies "edge_start: supplies" 2]
+    check_same_length edge_start $times $values $supplies
+    check_ascending $times "edge_start: times"
+    set edge [check_number $edge "edge_start: edge"]
+    set fraction [check_number $fraction "edge_start: fraction"]
+    if {$fraction <= 0 || $fraction >= 1} {
+        error "edge_start: fraction $fraction is not between 0 and 1"
+    }
+    set start ""
+    foreach time $times value $values supply $supplies {
+        if {$time > $edge} {
+            break
+        }
+        if {$value <= $fraction * $supply} {
+            set start $time
+        }
+    }
+    if {$start eq ""} {
+        error "edge_start: never at or below [expr {$fraction}] of the supply before $edge"
+    }
+    return $start
+}
+
 proc measure::rises {times values supplies floor t0 t1} {
     set times [check_numbers $times "rises: times" 2]
     set values [check_numbers $values "rises: values" 2]

@@ -28,6 +28,9 @@ proc points::bit_level {code bit vdd} {
 # halfway through the release (STARTED above VDD, a start-up node below VSS, VREF 0.1 to
 # 0.9 mV off the curve), and without gmin stepping it could fail outright.
 # The gear method keeps the logic nodes from ringing step to step at the end.
+# FILTER is held low, so the bypass keeps VREF on the core tap and the point
+# settles within the window. The offset of the filtered output from it is the
+# filter_leak row's.
 
 set points::settle_time  40e-6
 set points::settle_check 30e-6
@@ -67,6 +70,46 @@ proc points::check_op_state {who folder vdd} {
     check_state $who "the operating point" $vdd [lrange [lindex $lines 0] 1 end]
 }
 
+# A deck that runs the wide-band mode and then the filtered one echoes an
+# op_state line and a filter_state line for each: FILTER, the bypass gate,
+# VREF, VRAW and any further values. Each point must be the running state in
+# the mode it names, and the two must hold the same core tap. Returns a dict
+# of mode to the filter_state values.
+set points::tap_match 50e-6
+
+proc points::check_mode_states {who folder vdd} {
+    set text [measure::read_text [file join $folder run.log] $who]
+    set states  [regexp -all -inline -line {^op_state .*$} $text]
+    set filters [regexp -all -inline -line {^filter_state .*$} $text]
+    if {[llength $states] != 2 || [llength $filters] != 2} {
+        error "$who: [llength $states] op_state and [llength $filters] filter_state lines in run.log, 2 of each expected"
+    }
+    set result [dict create]
+    foreach mode {wideband filtered} state $states filter $filters {
+        check_state $who "the $mode operating point" $vdd [lrange $state 1 end]
+        set levels [lmap value [lrange $filter 1 end] {measure::check_number $value "$who: $mode filter_state"}]
+        if {[llength $levels] < 4} {
+            error "$who: the $mode filter_state line has [llength $levels] values, at least 4 expected"
+        }
+        lassign $levels pin gate
+        if {$mode eq "filtered"} {
+            set right [expr {$pin > 0.95 * $vdd && $gate < 0.05 * $vdd}]
+        } else {
+            set right [expr {$pin < 0.05 * $vdd && $gate > 0.95 * $vdd}]
+        }
+        if {!$right} {
+            error "$who: the $mode point has FILTER at $pin V and the bypass gate at $gate V"
+        }
+        dict set result $mode $levels
+    }
+    set wide [lindex [dict get $result wideband] 3]
+    set filtered [lindex [dict get $result filtered] 3]
+    if {abs($filtered - $wide) > $points::tap_match} {
+        error "$who: the core tap moved from $wide V to $filtered V between the modes"
+    }
+    return $result
+}
+
 proc points::simulate {who name folder points {extra {}}} {
     global env
     set root [pwd]
@@ -82,13 +125,15 @@ proc points::simulate {who name folder points {extra {}}} {
         "VDD  vdd  0 1.8" \
         "VDIG vdig 0 1.8" \
         "VPD  pd_source 0 pwl(0 1.8 1u 1.8 1.01u 0)" \
-        "XDPD pd_source pd vdig 0 logic_driver"]
+        "XDPD pd_source pd vdig 0 logic_driver" \
+        "VFI  filter_source 0 0" \
+        "XDFI filter_source filter vdig 0 logic_driver"]
     foreach pin {P3 P2 P1 P0 T2 T1 T0} {
         lappend lines "V$pin [string tolower $pin]_source 0 0"
         lappend lines "XD$pin [string tolower $pin]_source [string tolower $pin] vdig 0 logic_driver"
     }
     lappend lines \
-        "XDUT vdd 0 pd p3 p2 p1 p0 t2 t1 t0 vref started corvane" \
+        "XDUT vdd 0 pd filter p3 p2 p1 p0 t2 t1 t0 vref started corvane" \
         "CL   vref 0 2p" \
         "" \
         ".control"

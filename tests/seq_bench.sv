@@ -36,13 +36,13 @@ module seq_bench;
     // Timing sets
     // -------------------------------------------------------------------------
     // Transistor wake-up figures that the model bench prints at tt, ss and ff
-    // (started_us, release_fraction, settle_us, discharge_ns), with the supply
-    // and temperature of each corner, from the signoff run of commit 4b733e7.
-    // STARTED is its last rise.
-    //           set   STARTED_US  RELEASE  SETTLE_US  DISCHARGE_NS  VDD     TEMP
-    seq_timing #("tt", 5.899,      0.806,   2.388,     13.1,         1.80,   27.0) typical (clock, done[0], checks[0], failures[0]);
-    seq_timing #("ss", 6.568,      0.610,   2.437,     16.4,         1.62,  -40.0) slow    (clock, done[1], checks[1], failures[1]);
-    seq_timing #("ff", 6.234,      0.999,   1.262,     13.6,         1.98,  125.0) fast    (clock, done[2], checks[2], failures[2]);
+    // (started_us, release_fraction, settle_us, discharge_ns), and the filter
+    // time constant that the filter leaf's bench prints (filter_tau_us), with
+    // the supply and temperature of each corner. STARTED is its last rise.
+    //           set   STARTED_US  RELEASE  SETTLE_US  DISCHARGE_NS  FILTER_US  VDD     TEMP
+    seq_timing #("tt", 5.872,      0.776,   5.072,     62.9,         80.17,     1.80,   27.0) typical (clock, done[0], checks[0], failures[0]);
+    seq_timing #("ss", 6.587,      0.576,   6.919,     80.5,         93.76,     1.62,  -40.0) slow    (clock, done[1], checks[1], failures[1]);
+    seq_timing #("ff", 6.236,      0.987,   2.168,     59.4,         68.44,     1.98,  125.0) fast    (clock, done[2], checks[2], failures[2]);
 
     // -------------------------------------------------------------------------
     // Summary
@@ -79,6 +79,7 @@ module seq_timing #(
     parameter real   RELEASE      = 0.80,
     parameter real   SETTLE_US    = 4.0,
     parameter real   DISCHARGE_NS = 60.0,
+    parameter real   FILTER_US    = 80.0,
     parameter real   SUPPLY       = 1.80,
     parameter real   TEMPERATURE  = 27.0
 ) (
@@ -88,47 +89,56 @@ module seq_timing #(
     output int   failures
 );
 
-    localparam real        PERIOD_NS   = 1000.0;
-    localparam int         LEAST_SAFE  = 2;      // least COUNT with VREF settled at READY
-    localparam real        BAND        = 0.005;
-    localparam real        OFF_LEVEL   = 0.90;
-    localparam real        BROWN_OUT_V = 1.0;    // below VDD_RUN
-    localparam int         WAIT_CYCLES = 40;
-    localparam int         HOLD_CYCLES = 4;
-    localparam logic [3:0] PTAT_CODE   = 4'd8;
-    localparam logic [2:0] TRIM_CODE   = 3'd4;
+    localparam real        PERIOD_NS     = 1000.0;
+    localparam int         LEAST_SAFE    = 5;      // least COUNT with VREF settled at READY, CF on VREF
+    localparam real        BAND          = 0.005;
+    localparam real        OFF_LEVEL     = 0.90;
+    localparam real        BROWN_OUT_V   = 1.0;    // below VDD_RUN
+    localparam int         WAIT_CYCLES   = 40;
+    localparam int         HOLD_CYCLES   = 4;
+    localparam int         FILTER_CYCLES = 8;      // READY to FILTER
+    localparam logic [3:0] PTAT_CODE     = 4'd8;
+    localparam logic [2:0] TRIM_CODE     = 3'd4;
 
     real        vdd;
     real        temperature;
+    real        vraw;
     real        vref;
     real        final_value;
     logic       pd;
     logic       started;
+    logic       lownoise;
     logic [3:0] count;
     logic       ready;
+    logic       filter;
     logic       armed;
 
     corvane_model #(
         .STARTED_US   (STARTED_US),
         .RELEASE      (RELEASE),
         .SETTLE_US    (SETTLE_US),
-        .DISCHARGE_NS (DISCHARGE_NS)
+        .DISCHARGE_NS (DISCHARGE_NS),
+        .FILTER_US    (FILTER_US)
     ) model (
         .VDD     (vdd),
         .TEMP    (temperature),
         .PD      (pd),
         .PTAT    (PTAT_CODE),
         .TRIM    (TRIM_CODE),
+        .FILTER  (filter),
+        .VRAW    (vraw),
         .VREF    (vref),
         .STARTED (started)
     );
 
     corvane_seq sequencer (
-        .CLK     (CLK),
-        .PD      (pd),
-        .STARTED (started),
-        .COUNT   (count),
-        .READY   (ready)
+        .CLK      (CLK),
+        .PD       (pd),
+        .STARTED  (started),
+        .LOWNOISE (lownoise),
+        .COUNT    (count),
+        .READY    (ready),
+        .FILTER   (filter)
     );
 
     // Failed checks
@@ -147,6 +157,7 @@ module seq_timing #(
     // rise on edge 3 + COUNT. Tasks wait on counted rather than on CLK, so
     // that they read the count of the edge that woke them.
     int   edge_count = 0;
+    int   edge_index = 0;
     real  edge_time  = 0.0;
     event counted;
 
@@ -155,9 +166,36 @@ module seq_timing #(
 
     always @(posedge CLK) begin
         edge_count = edge_count + 1;
+        edge_index = edge_index + 1;
         edge_time  = $realtime;
         -> counted;
     end
+
+    // -------------------------------------------------------------------------
+    // Edges of FILTER
+    // -------------------------------------------------------------------------
+    // Edge indices count from the start of the run. Each one below is the last
+    // edge before its event, or the edge that READY rose on. The clear also
+    // empties the LOWNOISE synchroniser, so the synchronised LOWNOISE rises on
+    // the second edge after STARTED or LOWNOISE, whichever rose later. FILTER
+    // rises FILTER_CYCLES edges after that or after READY, whichever is later,
+    // and falls on the third edge after LOWNOISE falls.
+    int started_index  = 0;
+    int lownoise_index = 0;
+    int ready_index    = 0;
+
+    always @(posedge started)
+        started_index = edge_index;
+
+    function automatic int filter_rise_edge;
+        int synchronised;
+        synchronised = (started_index > lownoise_index ? started_index : lownoise_index) + 2;
+        return (ready_index > synchronised ? ready_index : synchronised) + FILTER_CYCLES;
+    endfunction
+
+    function automatic int filter_fall_edge;
+        return lownoise_index + 3;
+    endfunction
 
     // -------------------------------------------------------------------------
     // Monitors
@@ -174,17 +212,51 @@ module seq_timing #(
                 end
             join_none
 
-    // READY edges
+    // FILTER low while READY is low
+    always @(ready or filter)
+        if (armed)
+            fork
+                begin
+                    #1.0;
+                    if (ready !== 1'b1)
+                        check(filter === 1'b0, $sformatf("FILTER %b with READY %b", filter, ready));
+                end
+            join_none
+
+    // READY edges, with the filter bypassed at the rise
     always @(ready)
         if (armed) begin
-            if (ready === 1'b1)
+            if (ready === 1'b1) begin
+                ready_index = edge_index;
                 check(edge_count == 3 + count && $realtime == edge_time,
                       $sformatf("READY rose %0.3f us after edge %0d of STARTED, expected on edge %0d",
                                 ($realtime - edge_time) / 1000.0, edge_count, 3 + count));
-            else if (ready === 1'b0)
+                check(vref == vraw && filter === 1'b0,
+                      $sformatf("READY rose with FILTER %b and VREF %+0.3f%% from VRAW",
+                                filter, 100.0 * (vref / vraw - 1.0)));
+            end else if (ready === 1'b0)
                 check(pd !== 1'b0 || started !== 1'b1, "READY fell with PD low and STARTED high");
             else
                 check(1'b0, $sformatf("READY went to %b", ready));
+        end
+
+    // FILTER edges
+    always @(filter)
+        if (armed) begin
+            if (filter === 1'b1)
+                check(lownoise === 1'b1 && edge_index == filter_rise_edge() && $realtime == edge_time,
+                      $sformatf("FILTER rose %0.3f us after edge %0d with LOWNOISE %b, expected on edge %0d",
+                                ($realtime - edge_time) / 1000.0, edge_index, lownoise,
+                                filter_rise_edge()));
+            else if (filter === 1'b0)
+                check(pd !== 1'b0 || started !== 1'b1
+                      || (lownoise === 1'b0 && edge_index == filter_fall_edge()
+                          && $realtime == edge_time),
+                      $sformatf("FILTER fell %0.3f us after edge %0d with PD %b, STARTED %b and LOWNOISE %b",
+                                ($realtime - edge_time) / 1000.0, edge_index, pd, started,
+                                lownoise));
+            else
+                check(1'b0, $sformatf("FILTER went to %b", filter));
         end
 
     // VREF settled while READY is high, from the least safe COUNT up. The model
@@ -253,6 +325,11 @@ module seq_timing #(
             pd = 1'b0;
     endtask
 
+    task automatic set_lownoise(input logic level);
+        lownoise       = level;
+        lownoise_index = edge_index;
+    endtask
+
     task automatic power_down(input string what);
         if (pd !== 1'b1) begin
             after_edge(0.4);
@@ -262,6 +339,8 @@ module seq_timing #(
             @(counted);
         check(started === 1'b0, $sformatf("%s: STARTED %b after %0d cycles of PD",
                                           what, started, HOLD_CYCLES));
+        check(filter === 1'b0, $sformatf("%s: FILTER %b after %0d cycles of PD",
+                                         what, filter, HOLD_CYCLES));
     endtask
 
     // -------------------------------------------------------------------------
@@ -273,6 +352,15 @@ module seq_timing #(
             @(counted);
         seen = started === 1'b1;
         check(seen, $sformatf("%s: STARTED still low after %0d cycles", what, WAIT_CYCLES));
+    endtask
+
+    task automatic await_index(input string what, input int index);
+        int cycles;
+        for (cycles = 0; cycles < WAIT_CYCLES && edge_index < index; cycles++)
+            @(counted);
+        check(edge_index == index,
+              $sformatf("%s: the bench is at edge %0d of the run, expected edge %0d",
+                        what, edge_index, index));
     endtask
 
     task automatic await_edge(input string what, input int edge_number);
@@ -301,6 +389,21 @@ module seq_timing #(
         check(ready === 1'b1, $sformatf("%s: READY %b 1 ns after edge %0d", what, ready, target));
     endtask
 
+    // FILTER at the other level 1 ns before its edge and at level 1 ns after
+    task automatic check_filter(input string what, input logic level);
+        int target;
+        target = level ? filter_rise_edge() : filter_fall_edge();
+        await_index(what, target - 1);
+
+        #(edge_time + PERIOD_NS - 1.0 - $realtime);
+        check(filter === !level, $sformatf("%s: FILTER %b 1 ns before edge %0d",
+                                           what, filter, target));
+        @(counted);
+        #1.0;
+        check(filter === level, $sformatf("%s: FILTER %b 1 ns after edge %0d",
+                                          what, filter, target));
+    endtask
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -312,6 +415,7 @@ module seq_timing #(
         count = value;
         restart_reference(1'b0, phase, 0.0);
         check_ready(what);
+        check_filter(what, 1'b1);
         repeat (HOLD_CYCLES)
             @(counted);
     endtask
@@ -336,26 +440,32 @@ module seq_timing #(
         check(started === 1'b0, $sformatf("%s: STARTED %b at the end of the interruption",
                                           what, started));
         check_ready({what, ", during the count"});
+        check_filter({what, ", during the count"}, 1'b1);
 
-        // with READY high
+        // with READY and FILTER high
         after_edge(0.6);
         stop_reference(brown_out);
         restart_reference(brown_out, 0.5, 3.0 * PERIOD_NS);
         check(started === 1'b0, $sformatf("%s: STARTED %b at the end of the interruption",
                                           what, started));
         check_ready({what, ", with READY high"});
+        check_filter({what, ", with READY high"}, 1'b1);
     endtask
 
-    // PD high until VREF has fallen to about half, then low
-    task automatic half_discharge(input int value);
+    // PD high until VREF has fallen to about half, then low. With the filter
+    // in, the bypass conducts from PD on, so CF discharges with VRAW.
+    task automatic half_discharge(input int value, input bit filtered);
         string what;
         real   hold_ns;
         real   fraction;
-        what = $sformatf("re-enable at half VREF, COUNT %0d", value);
+        what = $sformatf("re-enable at half VREF, COUNT %0d%s", value,
+                         filtered ? ", filtered" : "");
         power_down(what);
         count = value;
         restart_reference(1'b0, 0.5, 0.0);
         check_ready(what);
+        if (filtered)
+            check_filter(what, 1'b1);
         repeat (HOLD_CYCLES)
             @(counted);
 
@@ -372,7 +482,43 @@ module seq_timing #(
               $sformatf("%s: VREF at %0.2f of final when PD fell, expected about half",
                         what, fraction));
         check(started === 1'b0, $sformatf("%s: STARTED %b when PD fell", what, started));
+        check(filter === 1'b0, $sformatf("%s: FILTER %b when PD fell", what, filter));
         check_ready(what);
+        check_filter(what, 1'b1);
+    endtask
+
+    // Wake-up with LOWNOISE low, then LOWNOISE raised, dropped and raised again
+    task automatic mode_switch(input int value);
+        string what;
+        what = $sformatf("LOWNOISE switched at COUNT %0d", value);
+        power_down(what);
+        set_lownoise(1'b0);
+        count = value;
+        restart_reference(1'b0, 0.5, 0.0);
+        check_ready(what);
+        repeat (FILTER_CYCLES + HOLD_CYCLES)
+            @(counted);
+        #1.0;
+        check(filter === 1'b0, $sformatf("%s: FILTER %b %0d cycles after READY with LOWNOISE low",
+                                         what, filter, FILTER_CYCLES + HOLD_CYCLES));
+
+        after_edge(0.3);
+        set_lownoise(1'b1);
+        check_filter({what, ", raised"}, 1'b1);
+        repeat (HOLD_CYCLES)
+            @(counted);
+
+        after_edge(0.6);
+        set_lownoise(1'b0);
+        check_filter({what, ", dropped"}, 1'b0);
+        repeat (HOLD_CYCLES)
+            @(counted);
+
+        after_edge(0.9);
+        set_lownoise(1'b1);
+        check_filter({what, ", raised again"}, 1'b1);
+        repeat (HOLD_CYCLES)
+            @(counted);
     endtask
 
     // -------------------------------------------------------------------------
@@ -389,6 +535,7 @@ module seq_timing #(
         vdd         = SUPPLY;
         temperature = TEMPERATURE;
         pd          = 1'b1;
+        lownoise    = 1'b1;
         count       = 4'd0;
         final_value = model.settled(SUPPLY, TEMPERATURE, PTAT_CODE, TRIM_CODE);
 
@@ -406,8 +553,10 @@ module seq_timing #(
         end
         foreach (interrupt_counts[index]) begin
             interruption(interrupt_counts[index], 1'b0);
-            half_discharge(interrupt_counts[index]);
+            half_discharge(interrupt_counts[index], 1'b0);
+            half_discharge(interrupt_counts[index], 1'b1);
             interruption(interrupt_counts[index], 1'b1);
+            mode_switch(interrupt_counts[index]);
         end
 
         power_down("end of run");

@@ -34,7 +34,7 @@ module seq_reset;
         total_samples  = samples[0] + samples[1];
         total_unknowns = unknowns[0] + unknowns[1];
         if (samples[0] == 0 || samples[1] == 0)
-            $fatal(1, "seq_reset: READY was not sampled in one of the cases");
+            $fatal(1, "seq_reset: the outputs were not sampled in one of the cases");
 
         $display("seq_reset: end of run, %0d samples", total_samples);
         $display("unknowns = %0d", total_unknowns);
@@ -61,20 +61,24 @@ module reset_case #(
     localparam int  PRINT_LIMIT = 10;
 
     // Inputs are driven from time zero
-    logic       clock   = 1'b0;
-    logic       pd      = START_PD;
-    logic       started = START_STARTED;
-    logic [3:0] count   = 4'd0;
+    logic       clock    = 1'b0;
+    logic       pd       = START_PD;
+    logic       started  = START_STARTED;
+    logic       lownoise = 1'b1;
+    logic [3:0] count    = 4'd0;
     logic       ready;
-    logic       running = 1'b1;
-    logic       armed   = 1'b0;
+    logic       filter;
+    logic       running  = 1'b1;
+    logic       armed    = 1'b0;
 
     corvane_seq sequencer (
-        .CLK     (clock),
-        .PD      (pd),
-        .STARTED (started),
-        .COUNT   (count),
-        .READY   (ready)
+        .CLK      (clock),
+        .PD       (pd),
+        .STARTED  (started),
+        .LOWNOISE (lownoise),
+        .COUNT    (count),
+        .READY    (ready),
+        .FILTER   (filter)
     );
 
     // -------------------------------------------------------------------------
@@ -93,11 +97,11 @@ module reset_case #(
     // -------------------------------------------------------------------------
     task automatic sample;
         samples++;
-        if (ready !== 1'b0 && ready !== 1'b1) begin
+        if ((ready !== 1'b0 && ready !== 1'b1) || (filter !== 1'b0 && filter !== 1'b1)) begin
             unknowns++;
             if (unknowns <= PRINT_LIMIT)
-                $display("%s at %0.3f us: READY %b with PD %b, STARTED %b, COUNT %0d",
-                         NAME, $realtime / 1000.0, ready, pd, started, count);
+                $display("%s at %0.3f us: READY %b and FILTER %b with PD %b, STARTED %b, COUNT %0d",
+                         NAME, $realtime / 1000.0, ready, filter, pd, started, count);
             if (unknowns == PRINT_LIMIT)
                 $display("%s: further unknowns are counted but not printed", NAME);
         end
@@ -105,8 +109,8 @@ module reset_case #(
 
     // A clear applied at time zero can pass unseen by the flops in Icarus, so
     // the first clear is the first clock edge, which still sees it held.
-    // READY is sampled 1 ns after it and after every later edge and input
-    // change.
+    // READY and FILTER are sampled 1 ns after it and after every later edge
+    // and input change.
     initial begin
         @(posedge clock);
         #1.0;
@@ -163,8 +167,9 @@ module reset_case #(
         drive(6.0,     1'b1,  1'b1,     1'b1,          4'd15);
         drive(2.0,     1'b1,  1'b0,     1'b1,          4'd15);
 
-        // clock stopped low, PD pulse and STARTED dip while it stands
-        drive(20.0,    1'b0,  1'b0,     1'b1,          4'd15);
+        // FILTER high, then clock stopped low, PD pulse and STARTED dip while
+        // it stands
+        drive(30.0,    1'b0,  1'b0,     1'b1,          4'd15);
         drive(0.3,     1'b0,  1'b1,     1'b1,          4'd15);
         drive(1.0,     1'b0,  1'b0,     1'b1,          4'd15);
         drive(1.0,     1'b0,  1'b0,     1'b0,          4'd15);

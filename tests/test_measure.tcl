@@ -719,6 +719,31 @@ test ready_early-1.5 {unequal lengths fail} -body {
 } -returnCodes error -match glob -result {*differ in length*}
 
 # ------------------------------------------------------------------------------
+# edge_start
+# ------------------------------------------------------------------------------
+
+test edge_start-1.1 {last low sample before the edge, not the first} -body {
+    measure::edge_start {0 1 2 3 4 5} {0 0.1 0 0.1 0.9 1.8} {1.8 1.8 1.8 1.8 1.8 1.8} 5 0.1
+} -result 3.0
+
+test edge_start-1.2 {the level follows the supply, and samples after the edge are not judged} -body {
+    list [measure::edge_start {0 1 2 3} {0 0.15 0.15 1.8} {1.8 1.8 1.0 1.8} 3 0.1] \
+         [measure::edge_start {0 1 2 3 4} {0 1.8 1.8 0 1.8} {1.8 1.8 1.8 1.8 1.8} 2 0.1]
+} -result {1.0 0.0}
+
+test edge_start-2.1 {never low before the edge} -body {
+    measure::edge_start {0 1 2} {1.8 1.8 1.8} {1.8 1.8 1.8} 2 0.1
+} -returnCodes error -match glob -result {*never at or below*}
+
+test edge_start-2.2 {garbled value} -body {
+    measure::edge_start {0 1 2} {0 x 1} {1 1 1} 2 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+test edge_start-2.3 {fraction outside 0 to 1} -body {
+    measure::edge_start {0 1 2} {0 0 1} {1 1 1} 2 1.5
+} -returnCodes error -match glob -result {*not between 0 and 1*}
+
+# ------------------------------------------------------------------------------
 # least_settled
 # ------------------------------------------------------------------------------
 

@@ -192,4 +192,41 @@ test measure_failure-1.3 {an empty log holds no failure} -body {
     points::measure_failure ""
 } -result {}
 
+# ------------------------------------------------------------------------------
+# Operating points in both filter modes
+# ------------------------------------------------------------------------------
+# Each case log is copied to a folder of its own as run.log, as a deck leaves it.
+proc mode_states {case} {
+    global here
+    set folder [file join [tcltest::temporaryDirectory] modes_$case]
+    file mkdir $folder
+    file copy -force [file join $here cases modes_$case.log] [file join $folder run.log]
+    try {
+        return [points::check_mode_states test $folder 1.8]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test mode_states-1.1 {wide-band then filtered, each with its values} -body {
+    set states [mode_states good]
+    list [lindex [dict get $states wideband] 1] [lindex [dict get $states filtered] 2]
+} -result {1.8 0.498967}
+
+test mode_states-2.1 {filtered point first} -body {
+    mode_states swapped
+} -returnCodes error -match glob -result {*wideband point has FILTER at 1.8 V*}
+
+test mode_states-2.2 {core tap moved between the modes} -body {
+    mode_states tap_moved
+} -returnCodes error -match glob -result {*core tap moved*}
+
+test mode_states-2.3 {one mode only} -body {
+    mode_states one
+} -returnCodes error -match glob -result {*1 op_state and 1 filter_state lines*}
+
+test mode_states-2.4 {garbled gate level} -body {
+    mode_states garbled
+} -returnCodes error -match glob -result {*not a number*}
+
 tcltest::cleanupTests

@@ -12,6 +12,7 @@ Corvane start-up, fast ramp from zero
 .include ../include/corvane_seq_io.spice
 .include ../include/startup_rig.spice
 .param ptat_code = 8
+.param lownoise  = 1
 .param vdig      = 1.8
 .param edge      = 5n
 
@@ -35,6 +36,6 @@ tran 20n 41u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 linearize
-wrdata fast_ramp.txt v(vdd) v(vref) v(ready) v(started) v(pd)
+wrdata fast_ramp.txt v(vdd) v(vref) v(ready) v(started) v(pd) v(filter) v(xdut.xbody.vraw)
 .endc
 .end

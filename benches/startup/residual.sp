@@ -11,6 +11,7 @@ Corvane start-up from residual charge
 .include ../include/corvane_seq_io.spice
 .include ../include/startup_rig.spice
 .param ptat_code = 8
+.param lownoise  = 1
 .param vdig      = 1.8
 .param edge      = 5n
 
@@ -34,6 +35,6 @@ tran 20n 87u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 linearize
-wrdata residual.txt v(vdd) v(vref) v(ready) v(started) v(pd)
+wrdata residual.txt v(vdd) v(vref) v(ready) v(started) v(pd) v(filter) v(xdut.xbody.vraw)
 .endc
 .end

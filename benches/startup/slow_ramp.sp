@@ -7,13 +7,16 @@ Corvane start-up, slow supply ramp with PD low
 * can first release (1.0 to 1.5 V over the corners). Below 0.8 V nothing
 * releases, and the ramp is fast there. The step and the d_cosim delay are
 * five times those of the other cases to keep the run short, so READY
-* follows the RTL by 101 ns here.
+* follows the RTL by 101 ns here. LOWNOISE is low, as a mode register holds it
+* out of reset. With LOWNOISE high the filter engages while the core tap still
+* follows the creeping supply, and VREF then lags it by RF CF.
 .include ../../design/corvane.spice
 .include ../include/logic_driver.spice
 .include ../include/trim_pins.spice
 .include ../include/corvane_seq_io.spice
 .include ../include/startup_rig.spice
 .param ptat_code = 8
+.param lownoise  = 0
 .param vdig      = 1.8
 .param edge      = 5n
 
@@ -36,6 +39,6 @@ tran 100n 340u 0 100n uic
 set wr_singlescale
 set wr_vecnames
 linearize
-wrdata slow_ramp.txt v(vdd) v(vref) v(ready) v(started) v(pd)
+wrdata slow_ramp.txt v(vdd) v(vref) v(ready) v(started) v(pd) v(filter) v(xdut.xbody.vraw)
 .endc
 .end

@@ -18,13 +18,13 @@ The four analog leaves are joined in design/corvane.spice, and the sequencer is 
        |         |         |               |     senses the mirror current,  |
       VA        VB        R2 string        |     holds the core near 3/4 of  |
    MN1 || R1A  R0+MN2||R1B  |  tap select  |     it, hands over to the OTA   v
-       |         |          +--> VREF      |                        [corvane_seq] --> READY
-     TAPA      TAPB                        |                         CLK, COUNT[3:0]
-       |         |                         |
-       +--> [corvane_ota] --- VGO ---------+
+       |         |          +--> VRAW --[corvane_filter]--> VREF   [corvane_seq] --> READY
+     TAPA      TAPB                        |  RF 8.4 Mohm, CF 7 pF,     CLK, COUNT[3:0]
+       |         |                         |  bypassed unless FILTER    LOWNOISE --> FILTER
+       +--> [corvane_ota] --- VGO ---------+  is high and it is awake
             folded cascode, pMOS output from VDD
                  ^
-     PD --> [corvane_pd]: VG to VDD, VREF to VSS, bias lines clamped,
+     PD --> [corvane_pd]: VG to VDD, VRAW to VSS, bias lines clamped,
             undervoltage lockout below about one mirror VSG
 ```
 
@@ -34,13 +34,16 @@ The pins of the analog macro (subcircuit corvane) and of the sequencer are liste
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | PD | in | power-down, high is off, asynchronous |
+| FILTER | in | output filter in when high with the macro awake, driven by the sequencer's FILTER |
 | PTAT[3:0] | in | PTAT trim code, static while PD is low, 8 out of reset |
 | TRIM[2:0] | in | output trim code, static while PD is low, 4 out of reset |
 | VREF | out | 0.5 V for gates, at most 2 pF and no DC load, 0 V in power-down |
 | STARTED | out | rises once when the start-up hands the core to the OTA, low in power-down |
 | CLK | in | 1 MHz sequencer clock |
 | COUNT[3:0] | in | READY delay in cycles after the synchronised STARTED, at least 2 for VREF within 0.5% at READY, 8 by default |
+| LOWNOISE | in | static mode select, high for the filtered output, taken through two flops |
 | READY | out | VREF valid, low while PD is high or STARTED is low |
+| FILTER | out | high 8 cycles after READY while LOWNOISE is high, cleared with READY |
 
 ## 2. Results
 
