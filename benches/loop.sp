@@ -31,7 +31,7 @@ VI   vg  vgo dc 0 ac 1
 II   0   vg  dc 0 ac 0
 
 .control
-optran 0 0 0 100n 200u 0
+optran 0 0 0 1u 200u 0
 op
 echo "op_state $&v(vref) $&v(started) $&v(xdut.xstart.run) $&v(xdut.xstart.hold) $&v(xdut.slh)"
 set wr_singlescale

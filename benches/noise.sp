@@ -42,7 +42,7 @@ set wr_vecnames
 * Wide-band
 * ------------------------------------------------------------------------------
 * The full band up to 10 MHz is what CF holds when the bypass opens.
-optran 0 0 0 100n 200u 0
+optran 0 0 0 1u 200u 0
 op
 echo "op_state $&v(vref) $&v(started) $&v(xdut.xbody.xstart.run) $&v(xdut.xbody.xstart.hold) $&v(xdut.xbody.slh)"
 echo "filter_state $&v(filter) $&v(xdut.xbody.xfilt.gb) $&v(vref) $&v(xdut.xbody.vraw) $&v(celsius)"
@@ -71,7 +71,7 @@ let leak_vraw = v(xdut.xbody.vraw)[last]
 let leak_gate = v(xdut.xbody.xfilt.gb)[last]
 echo "leak_state $&leak_gate $&leak_vref $&leak_vraw"
 alter VSEL dc=1
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 op
 echo "op_state $&v(vref) $&v(started) $&v(xdut.xbody.xstart.run) $&v(xdut.xbody.xstart.hold) $&v(xdut.xbody.slh)"
 echo "filter_state $&v(filter) $&v(xdut.xbody.xfilt.gb) $&v(vref) $&v(xdut.xbody.vraw) $&v(celsius)"

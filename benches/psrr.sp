@@ -34,7 +34,7 @@ VI   vg  vgo dc 0 ac 0
 II   0   vg  dc 0 ac 0
 
 .control
-optran 0 0 0 100n 200u 0
+optran 0 0 0 1u 200u 0
 op
 echo "op_state $&v(vref) $&v(started) $&v(xdut.xstart.run) $&v(xdut.xstart.hold) $&v(xdut.slh)"
 echo "filter_state $&v(filter) $&v(xdut.xfilt.gb) $&v(vref) $&v(xdut.vraw)"
@@ -57,7 +57,7 @@ wrdata inject_current.txt v(vg) i(VI)
 alter II acmag=0
 alter VDD acmag=1
 alter VSEL dc=1
-optran 0 0 0 100n 1m 0
+optran 0 0 0 1u 1m 0
 op
 echo "op_state $&v(vref) $&v(started) $&v(xdut.xstart.run) $&v(xdut.xstart.hold) $&v(xdut.slh)"
 echo "filter_state $&v(filter) $&v(xdut.xfilt.gb) $&v(vref) $&v(xdut.vraw)"

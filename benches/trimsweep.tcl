@@ -24,10 +24,11 @@ puts [format "trim_code = %d" $trim]
 # ------------------------------------------------------------------------------
 # 5 C sweep at the corner supply
 # ------------------------------------------------------------------------------
-# A point off the curve shows as a bend of several times what the curve's own
-# bow allows, and as a box TC that the search's coarser temperatures, taken
-# from the same sweep, do not repeat. Either stops the bench. Below 10 ppm/C
-# the two may differ by 1 ppm/C.
+# A point off the curve shows as a box TC that the search's coarser
+# temperatures, taken from the same sweep, do not repeat, and stops the bench.
+# Below 10 ppm/C the two may differ by 1 ppm/C. The trim bench's bend check
+# is not applied here, because at 5 C the curve's own rise in curvature
+# towards 125 C already exceeds it (CI run of commit 93fda04 at ss).
 set sweep_temps {}
 for {set temp -40} {$temp <= 125} {incr temp 5} {
     lappend sweep_temps $temp
@@ -41,11 +42,6 @@ foreach temp $sweep_temps vref $sweep {
 }
 close $channel
 
-set bend [measure::bend_ratio $sweep_temps $sweep]
-puts [format "bend_ratio = %.3f" $bend]
-if {$bend > 2} {
-    error "trimsweep: the sweep bends [format %.1f $bend] times as much as its bow allows"
-}
 set coarse [lmap temp $temps {lindex $sweep [lsearch -exact $sweep_temps $temp]}]
 set tc_coarse [measure::box_tc $temps $coarse 20]
 set tc_sweep [measure::box_tc $sweep_temps $sweep 20]

@@ -18,7 +18,11 @@ proc run_times::span {folder} {
     while {[llength $pending]} {
         set pending [lassign $pending current]
         foreach path [glob -nocomplain -directory $current *] {
-            if {[file isdirectory $path]} {
+            # A link, such as the compiled RTL, is no output of the run.
+            if {[file type $path] eq "link"} {
+                continue
+            }
+            if {[file type $path] eq "directory"} {
                 lappend pending $path
                 continue
             }

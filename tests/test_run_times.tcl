@@ -44,6 +44,19 @@ test run_times-1.2 {longest run listed last} -body {
     dict get $result trim
 } -result {2 300 300 tt}
 
+test run_times-1.3 {a link is left out, whatever its time or its target's} -body {
+    set spec [make_spec times_e {
+        wakeup tt a.sp 1000  wakeup tt a.log 1100
+    }]
+    set target [file join $spec target.vvp]
+    close [open $target w]
+    file mtime $target 100
+    file link -symbolic [file join $spec wakeup tt cosim.vvp] $target
+    set result [run_times::benches $spec]
+    file delete -force $spec
+    lrange [dict get $result wakeup] 0 2
+} -result {1 100 100}
+
 test run_times-2.1 {missing spec folder} -body {
     run_times::benches [file join [tcltest::temporaryDirectory] no_such_spec]
 } -returnCodes error -match glob -result {*no spec folder*}
