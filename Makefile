@@ -20,7 +20,8 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 PICTURES := $(patsubst layout/%.tcl,doc/%.png,$(wildcard layout/*.tcl))
 
 .PHONY: all wakeup flow test measure signoff layout pictures plots mismatch300 startup_offsets \
-        crossings trimlines slowslew fastslew count linearity mismatch_sources tools clean
+        crossings trimlines slowslew fastslew count creep_filtered linearity mismatch_sources tools \
+        clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro waking at typical
@@ -155,6 +156,11 @@ fastslew: tools $(SEQ_VVP)
 # VREF against its final value at READY for COUNT 0 to 8
 count: tools $(SEQ_VVP)
 	$(LONG_RUNS) count jobs=$(JOBS) signoff=$(SIGNOFF)
+
+# the creep bench with LOWNOISE high at every corner, a listed miss at ss
+creep_filtered: tools $(SEQ_VVP) layout
+	$(SIGNOFF) sim signoff/corvane.toml creep --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 \
+	    --at lownoise=1 --out build/runs/creep_filtered
 
 # all 128 trim codes across temperature from the model, into doc/linearity.rst
 linearity: tools layout

@@ -219,7 +219,7 @@ The revision with the single-release start-up was reviewed with a clean clone ru
    * - W1
      - A clean clone took 42 min on a machine about three times slower than the one whose CI run the README records, and its longest run took 691 s.
      - minor
-     - No design change. The 5 C sweep left the trim bench for a bench of its own (trimsweep), which repeats the code search, so that no run exceeds 300 s on the machine of the recorded run. The README records the wall time of each bench and of the longest run.
+     - No design change. The 5 C sweep left the trim bench for a bench of its own (trimsweep), which repeats the code search, so that no run exceeds 300 s on the machine of the recorded run. The rows of the longest benches come first, because sign-off starts the benches in the order of their rows, and the transient fallback of the AC and noise benches takes 1 us steps. The README records the wall time of each bench and of the longest run.
      - CI from a clean clone, timed, in the README.
    * - W2
      - The mismatch row was judged at tt only, while the specification holds every binding row at every corner.

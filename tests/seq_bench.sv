@@ -38,7 +38,8 @@ module seq_bench;
     // Transistor wake-up figures that the model bench prints at tt, ss and ff
     // (started_us, release_fraction, settle_us, discharge_ns), and the filter
     // time constant that the filter leaf's bench prints (filter_tau_us), with
-    // the supply and temperature of each corner. STARTED is its last rise.
+    // the supply and temperature of each corner, from the CI run of commit
+    // 1860744. STARTED is its last rise.
     //           set   STARTED_US  RELEASE  SETTLE_US  DISCHARGE_NS  FILTER_US  VDD     TEMP
     seq_timing #("tt", 5.872,      0.776,   5.072,     62.9,         80.17,     1.80,   27.0) typical (clock, done[0], checks[0], failures[0]);
     seq_timing #("ss", 6.587,      0.576,   6.919,     80.5,         93.76,     1.62,  -40.0) slow    (clock, done[1], checks[1], failures[1]);
