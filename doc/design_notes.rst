@@ -280,7 +280,10 @@ Each failure below was met while adding the output filter, in `signoff run` of t
      - The schematic lists VREF, the top plate, first, as the OTA's Miller capacitor does. The kit's model is the same either way round.
    * - The noise bench read 39 mV between VREF and VRAW at the filtered operating point at tt
      - The operating point was the end of ngspice's transient fallback (optran) with FILTER high, which charges VREF through RF for only 200 us, about 2.5 time constants. It is not a DC solution.
-     - The wide-band point comes first from the wake-up transient, and the filtered point is solved from it by Newton and gmin stepping, and must hold the same core tap within 50 uV (points::check_mode_states, with tests). The offset is then 4 uV at tt.
+     - The wide-band point comes first from the wake-up transient. The DC offset comes from a DC sweep of the mode select, which solves each step from the one before (4 uV at tt). The filtered point for .noise and .ac comes from a transient fallback of 1 ms, about ten RF CF time constants, because Newton, gmin and source stepping all failed on it at ss. Both must hold the same core tap as the wide-band point within 50 uV (points::check_mode_states, with tests).
+   * - The transient fallback of 1 ms made the noise bench take 293 s at ss in the CI run of commit 93fda04, against 300 s for the longest run
+     - The fallback's step of 100 ns, which the wake-up transients use, held ngspice to 10 000 steps through the slow charge of CF.
+     - Steps of 1 us gave the same operating point to 1 uV in 6.7 s against 55 s at ss, so every fallback of the AC and noise benches takes them.
    * - VREF minus VRAW at FILTER's rise read 0.46 mV at ss against 0.5 mV
      - The first sample after FILTER crossed half its supply already held the charge that the bypass injects as it opens, which moves VRAW by about 0.2 mV for a few hundred ns.
      - The catch-up is read at the start of FILTER's edge, the last sample at or below a tenth of its supply (measure::edge_start, with tests), and is about 1 uV there. The injected step is the filter_step row's.

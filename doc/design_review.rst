@@ -229,7 +229,7 @@ The revision with the single-release start-up was reviewed with a clean clone ru
    * - W3
      - The crossing corners, the forced OTA offsets, the 300-sample wake-ups and the COUNT sweep were last run before the single-release start-up.
      - minor
-     - Repeated on the circuit with every leaf extracted, as far as recorded in the long-run record.
+     - The COUNT sweep (COUNT 0 to 15, both modes) was repeated on this circuit with every leaf extracted. The crossing corners, the forced OTA offsets and the 300-sample wake-ups were not repeated on it, for the time they take, and stay open.
      - doc/long_runs.rst, which names the commit of each run.
    * - W4
      - A DC temperature sweep of the macro lands on false points found by gmin stepping.
@@ -285,4 +285,4 @@ The revision with the single-release start-up was reviewed with a clean clone ru
 5. Open at this revision
 ========================
 
-The output noise stretch row is missed after three recorded attempts. The shifted-threshold row shift_vref is missed after three recorded attempts, because the VGS-based CTAT term moves VREF by the threshold shift over the extrapolated VGS (Corvane design notes, section 6). Both are listed in signoff/pending.
+The shifted-threshold row shift_vref is missed after three recorded attempts, because the VGS-based CTAT term moves VREF by the threshold shift over the extrapolated VGS (Corvane design notes, section 6). The creep case with LOWNOISE high misses the start-up bar at ss after one attempt (Corvane design notes, section 8). Both are listed in signoff/pending. The output noise stretch row of the specification is met by the filtered output, and the wide-band output misses the project's own stretch row. The crossing corners, the forced OTA offsets and the 300-sample wake-ups of W3 were not repeated on this circuit.

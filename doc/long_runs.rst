@@ -4,7 +4,7 @@ Corvane long runs
 
 Corvane is a 0.5 V all-MOS current-mode bandgap reference on SKY130. The long runs check the macro at points that the sign-off configuration does not reach: forced OTA offsets at start-up, crossings of the process, resistor, temperature and supply corners, line regulation at the extreme trim codes, a scaled OTA second stage and the least safe READY delay. They are make targets outside CI. Each one writes its logs and a summary under build/runs, and edited copies of the project under build/cases, never in the product.
 
-Sections 1 to 7 hold for the circuit of commit c613a20. The OTA was changed after those runs (a third Miller zero resistor unit, and the tail mirrored from the sink line with a larger start-up kick on that line), and section 8 gives the runs repeated on the circuit of commit 98e71cf. Section 10 gives the count target on the circuit of this revision, whose start-up releases STARTED once. The other targets were not repeated on it. In every run the core and the OTA were simulated extracted from their drawn layout (capacitance only) and the start-up and power-down blocks as schematics, except in the slew runs of section 5, where the OTA is its edited schematic.
+Sections 1 to 7 hold for the circuit of commit c613a20. The OTA was changed after those runs (a third Miller zero resistor unit, and the tail mirrored from the sink line with a larger start-up kick on that line), and section 8 gives the runs repeated on the circuit of commit 98e71cf. Section 10 gives the count target on the circuit whose start-up releases STARTED once, and section 11 the count target on the circuit of this revision, with the output filter and all five leaves extracted. The other targets were not repeated on either, because each takes from 11 minutes to over an hour of the machine. In every run the core and the OTA were simulated extracted from their drawn layout (capacitance only) and the start-up and power-down blocks as schematics, except in the slew runs of section 5, where the OTA is its edited schematic.
 
 On commit c613a20 the start-up and slew targets stopped before their first simulation, because the case copy under build/cases held the sequencer but not the drawn layouts that the sign-off configuration names. Commit 9d69247 copies those layouts too and changes nothing else, so these targets and the count target were run from it. Its design, benches and signoff folders are those of commit c613a20.
 
@@ -630,3 +630,92 @@ The two targets took 11 minutes (mismatch300, 600 samples extracted) and 26.8 mi
      - 0
 
 The least safe COUNT is 2 at ss and -40 C and 0 at ff and 125 C, against 3 and 1 on the circuit of commit 98e71cf (section 8). The sequencer testbench checks VREF within 0.5% while READY is high from COUNT 2 up, and the default of 8 leaves six cycles of margin. The target took 4.9 minutes for 54 runs. The typical corner and the crossing corners were not run.
+
+11. Least safe COUNT with the output filter
+===========================================
+
+`make count` was run on 2026-12-24 from commit 58bac52 at JOBS 8, with all five leaves extracted, for COUNT 0 to 15 at PTAT 0, 8 and 15 with LOWNOISE low and high (192 runs). During a wake-up the bypass conducts, so CF and the 2 pF load sit on the core tap, and the settling after STARTED is slower than on the circuit of section 10. The table gives the largest deviation of VREF from the core tap's final value after READY rises, at COUNT 0 and 1, and the least COUNT from which every higher COUNT up to 15 stays within 0.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LOWNOISE
+     - PTAT code
+     - COUNT 0
+     - COUNT 1
+     - Least safe COUNT
+   * - ss_n40C_1v62
+     - low
+     - 0
+     - 10.44 %
+     - 4.78 %
+     - 5
+   * - ss_n40C_1v62
+     - low
+     - 8
+     - 12.44 %
+     - 5.85 %
+     - 5
+   * - ss_n40C_1v62
+     - low
+     - 15
+     - 14.82 %
+     - 7.21 %
+     - 5
+   * - ss_n40C_1v62
+     - high
+     - 0
+     - 10.44 %
+     - 4.78 %
+     - 5
+   * - ss_n40C_1v62
+     - high
+     - 8
+     - 12.44 %
+     - 5.85 %
+     - 5
+   * - ss_n40C_1v62
+     - high
+     - 15
+     - 14.82 %
+     - 7.21 %
+     - 5
+   * - ff_125C_1v98
+     - low
+     - 0
+     - 0.89 %
+     - 0.28 %
+     - 1
+   * - ff_125C_1v98
+     - low
+     - 8
+     - 0.25 %
+     - 0.09 %
+     - 0
+   * - ff_125C_1v98
+     - low
+     - 15
+     - 1.69 %
+     - 0.59 %
+     - 2
+   * - ff_125C_1v98
+     - high
+     - 0
+     - 0.89 %
+     - 0.28 %
+     - 1
+   * - ff_125C_1v98
+     - high
+     - 8
+     - 0.25 %
+     - 0.09 %
+     - 0
+   * - ff_125C_1v98
+     - high
+     - 15
+     - 1.69 %
+     - 0.59 %
+     - 2
+
+The least safe COUNT is 5 at ss and -40 C and 2 at ff and 125 C, in both modes, because FILTER rises only 8 cycles after READY and the two modes are the same circuit until then. The sequencer testbench checks VREF within 0.5% while READY is high from COUNT 5 up, with the model's ss timing, and the default of 8 leaves three cycles of margin. The target took 11.6 minutes for 192 runs with no failed run. The typical corner and the crossing corners were not run.

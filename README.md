@@ -1,14 +1,14 @@
 # Corvane
 
-Corvane is a 0.5 V reference hard macro for a SKY130 power-management chip. It feeds the buck and LDO error amplifiers and the supervisors, and it is parked in power-down between bursts. The circuit is an all-MOS current-mode bandgap. Weak-inversion nfet_01v8 devices at 8:1 replace the junctions, three matched pfet_01v8 mirrors share one gate line (VG), and res_high_po unit resistors sum a PTAT and a CTAT current into the output string. A two-stage Miller OTA holds the split-string taps equal, and its pMOS output stage from VDD lets VG follow VDD above the loop crossover. The PTAT trim (4 bits) sets the slope and the output trim (3 bits) the value. A start-up block regulates the core until it hands over to the OTA and then raises STARTED once, a power-down stage parks the macro while PD is high or VDD is too low, and a 1 MHz SystemVerilog sequencer raises READY a pin-set number of cycles after STARTED.
+Corvane is a 0.5 V reference hard macro for a SKY130 power-management chip. It feeds the buck and LDO error amplifiers and the supervisors, and it is parked in power-down between bursts. The circuit is an all-MOS current-mode bandgap. Weak-inversion nfet_01v8 devices at 8:1 replace the junctions, three matched pfet_01v8 mirrors share one gate line (VG), and res_high_po unit resistors sum a PTAT and a CTAT current into the output string. A two-stage Miller OTA holds the split-string taps equal, and its pMOS output stage from VDD lets VG follow VDD above the loop crossover. The PTAT trim (4 bits) sets the slope and the output trim (3 bits) the value. A start-up block regulates the core until it hands over to the OTA and then raises STARTED once, a power-down stage parks the macro while PD is high or VDD is too low, and a 1 MHz SystemVerilog sequencer raises READY a pin-set number of cycles after STARTED. The core's tap (VRAW) reaches the pin VREF through an RC filter of 8.4 Mohm and 7 pF with an nMOS bypass. Every wake-up passes through the bypass, and with the sequencer's static mode input LOWNOISE high the sequencer raises FILTER 8 cycles after READY, which opens the bypass and leaves VREF filtered.
 
-The four analog leaves are drawn in Magic from the kit's device generators and joined in one top cell, corvane, of 379.5 by 325.8 um (123 661 um2), with its pins on third metal at the top edge and a LEF. Every bench simulates the four leaves extracted (capacitance only), with the straps between them as estimated loads sized from the extracted top cell. A real-number SystemVerilog model follows the transistors within 1 mV. Corvane 0.5 V reference macro, datasheet, in doc/, gives the pins, the operation, every figure over the corners, the trim tables, the shifted-threshold mode, the model, the sequencer's checks, the layout and what was not verified.
+The five analog leaves are drawn in Magic from the kit's device generators and joined in one top cell, corvane, of 463.2 by 328.2 um (152 044 um2), with its pins on third metal at the top edge and a LEF. Every bench simulates the five leaves extracted (capacitance only), with the straps between them as estimated loads sized from the extracted top cell. A real-number SystemVerilog model follows the transistors within 1 mV. Corvane 0.5 V reference macro, datasheet, in doc/, gives the pins, the operation, every figure over the corners, the trim tables, the shifted-threshold mode, the model, the sequencer's checks, the layout and what was not verified.
 
 ![Top cell](doc/corvane.png)
 
 ## 1. Block diagram and pins
 
-The four analog leaves are joined in design/corvane.spice, and the sequencer is rtl/corvane_seq.sv.
+The five analog leaves are joined in design/corvane.spice, and the sequencer is rtl/corvane_seq.sv.
 
 ```text
                 VDD
@@ -40,65 +40,91 @@ The pins of the analog macro (subcircuit corvane) and of the sequencer are liste
 | VREF | out | 0.5 V for gates, at most 2 pF and no DC load, 0 V in power-down |
 | STARTED | out | rises once when the start-up hands the core to the OTA, low in power-down |
 | CLK | in | 1 MHz sequencer clock |
-| COUNT[3:0] | in | READY delay in cycles after the synchronised STARTED, at least 2 for VREF within 0.5% at READY, 8 by default |
-| LOWNOISE | in | static mode select, high for the filtered output, taken through two flops |
+| COUNT[3:0] | in | READY delay in cycles after the synchronised STARTED, at least 5 for VREF within 0.5% at READY, 8 by default |
+| LOWNOISE | in | static mode select, high for the filtered output, taken through two flops, raised only once VDD is in range |
 | READY | out | VREF valid, low while PD is high or STARTED is low |
 | FILTER | out | high 8 cycles after READY while LOWNOISE is high, cleared with READY |
 
 ## 2. Results
 
-The table gives the main figures of the CI run of commit b90849f at the three corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C), with 2 pF on VREF. Extracted means the four leaves extracted, and the sign-off table labels every row so. The datasheet, section 4, gives the rest.
+The table gives the main figures of the CI run of commit 1860744 at the three corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C), with 2 pF on VREF. Extracted means the five leaves extracted, and the sign-off table labels every row so. Filtered means LOWNOISE high with FILTER up, wide-band LOWNOISE low. The datasheet, section 4, gives the rest.
 
 | Parameter | Result | Limit | Unit | Source |
 |---|---|---|---|---|
-| VREF before trim, tt | 0.4990 | 0.495 to 0.505 | V | extracted |
-| VREF before trim, every corner | 0.4957 to 0.5089 | 0.45 to 0.55 | V | extracted |
-| TC after trim, -40 to 125 C, box method, worst supply | 26.25 to 30.68 | at most 100 (stretch 50) | ppm/C | extracted |
-| Line regulation, 1.62 to 1.98 V | 0.437 to 0.542 | at most 8 | mV | extracted |
-| VREF mismatch sigma before trim, 30 seeds at each corner | 3.90 to 4.81 | at most 5 | mV | extracted |
+| VREF before trim, tt | 0.4989 | 0.495 to 0.505 | V | extracted |
+| VREF before trim, every corner | 0.4956 to 0.5088 | 0.45 to 0.55 | V | extracted |
+| TC after trim, -40 to 125 C, box method, worst supply | 26.20 to 30.68 | at most 100 (stretch 50) | ppm/C | extracted |
+| TC after trim, 5 C sweep at the corner supply | 26.23 to 30.43 | at most 100 | ppm/C | extracted |
+| Line regulation, 1.62 to 1.98 V | 0.437 to 0.541 | at most 8 | mV | extracted |
+| VREF mismatch sigma before trim, 30 seeds at each corner | 3.76 to 4.66 | at most 5 | mV | extracted |
 | Supply current, tt, PTAT 0 to 15 | 34.10 to 36.14 | at most 40 | uA | extracted |
-| Power-down current, 20 to 45 us after entry | at most 0.0087 | at most 0.5 | uA | extracted |
-| Wake-up to VREF within 0.5% with READY high, COUNT 8 | 16.02 to 17.02 | at most 25 | us | extracted |
-| Start-up from zero or residual charge, -40 and 125 C | 7.16 to 14.12 | at most 20 | us | extracted |
-| Recovery from a dip to 1.0 V or a 3 us PD pulse | 5.10 to 13.14 | at most 20 | us | extracted |
+| Power-down current, 20 to 45 us after entry | at most 0.0088 | at most 0.5 | uA | extracted |
+| Wake-up to VREF within 0.5% with READY high, COUNT 8, filtered and wide-band | 16.02 to 17.02 | at most 25 | us | extracted |
+| Start-up from zero or residual charge, -40 and 125 C | 8.50 to 17.40 | at most 20 | us | extracted |
+| Recovery from a dip to 1.0 V or a 3 us PD pulse | 6.48 to 16.42 | at most 20 | us | extracted |
 | Rises of STARTED, every wake-up, start-up, creep and brown-out case | 1 | at most 1 | | extracted |
 | Highest VREF, every wake-up and start-up case | at most 0.540 | at most 0.6 | V | extracted |
-| Loop phase margin | 65.94 to 70.07 | at least 50 | deg | extracted |
-| Least PSRR, 10 Hz to 10 MHz | 10.63 to 13.76 | at least 0 | dB | extracted |
-| Output noise, 10 Hz to 100 kHz | 124.1 to 138.8 | at most 100 (stretch, missed) | uVrms | extracted |
+| Loop phase margin | 65.78 to 69.96 | at least 50 | deg | extracted |
+| Least PSRR, 10 Hz to 10 MHz, both modes | 17.04 to 18.20 | at least 0 | dB | extracted |
+| Least PSRR, 100 kHz to 10 MHz, filtered | 51.52 to 53.10 | at least 40 | dB | extracted |
+| Output noise, 10 Hz to 100 kHz, filtered | 38.73 to 47.72 | at most 60 (specification stretch 100) | uVrms | extracted |
+| Output noise, 10 Hz to 100 kHz, wide-band | 113.6 to 132.9 | at most 100 (stretch, missed) | uVrms | extracted |
+| VREF minus VRAW, DC, filtered | at most 0.060 | at most 0.25 | mV | extracted |
+| VREF minus VRAW when FILTER rises | at most 0.081 | at most 0.5 | mV | extracted |
+| VREF step when the bypass opens or closes | 0.179 to 0.287 | at most 0.5 | mV | extracted |
 | VREF change under shifted thresholds | 3.29 to 3.44 | at most 2 (missed) | % | extracted |
-| TC under shifted thresholds | 25.85 to 31.21 | at most 100 | ppm/C | extracted |
-| Model against the transistors, VREF across temperature | 0.696 to 0.866 | at most 2 | mV | model |
+| TC under shifted thresholds | 25.86 to 31.21 | at most 100 | ppm/C | extracted |
+| Model against the transistors, VREF across temperature | 0.696 to 0.736 | at most 2 | mV | model |
 | Sequencer testbench and reset test, failed checks and unknown outputs | 0 and 0 | 0 | | RTL with the model |
-| Sequencer worst setup and hold slack, stock flow | 199.46 and 0.203 | at least 0 | ns | routed sequencer |
-| Wiring capacitance on TAPA or TAPB, leaves and straps | 0.232 | at most 0.5 | pF | extracted top cell |
+| Sequencer worst setup and hold slack, stock flow | 199.35 and 0.202 | at least 0 | ns | routed sequencer |
+| Wiring capacitance on TAPA or TAPB, leaves and straps | 0.233 | at most 0.5 | pF | extracted top cell |
 | VREF of the extracted top cell after a wake-up | 0.4957 to 0.5089 (0.4990 at tt) | 0.45 to 0.55 (0.495 to 0.505 at tt) | V | extracted top cell |
+| Filter time constant RF (CF + 2 pF), filter alone | 68.44 to 93.76 | at least 64 | us | extracted filter |
 | Core VREF where TAPA equals TAPB, core alone | 0.4970 to 0.5101 | 0.45 to 0.55 | V | extracted core |
 | OTA open-loop DC gain into 13 pF | 98.3 to 100.5 | at least 60 | dB | extracted OTA |
 | Start-up release level in sense current, block alone | 112.8 to 157.2 | 10 to 250 | nA | extracted start-up |
-| VREF held in sleep against 1 uA, power-down stage alone | 1.97 to 2.66 | at most 20 | mV | extracted power-down stage |
+| VRAW held in sleep against 1 uA, power-down stage alone | 1.97 to 2.66 | at most 20 | mV | extracted power-down stage |
 
 ## 3. Sign-off
 
-`.ci/run` on a clean clone of commit 5edbbbb took 1212 s on this machine (8 cores), and 288 tests of the measurement, model-fit, long-run and co-simulation code passed. Every figure of that run equals the one of the CI run of commit b90849f that the tables give. It ended in SIGNOFF PASS on the five configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml and corvane_pd.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification, the model, the sequencer's testbench, reset test and flow, and the four planted faults), because two rows stand in signoff/pending after three recorded attempts each (Corvane design notes, sections 3 and 6):
+`.ci/run` on a clean clone of commit 58bac52 took 1234 s on this machine (8 cores), and 312 tests of the measurement, model-fit, long-run, wall-time and co-simulation code passed. Every figure of that run equals the one of the CI run of commit 1860744 that the tables give, apart from the creep case with LOWNOISE high, which left CI between the two. It ended in SIGNOFF PASS on the six configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml, corvane_pd.toml and corvane_filter.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification and the project, the model, the sequencer's testbench, reset test and flow, and the five planted faults), because the shifted-threshold row stands in signoff/pending after three recorded attempts (Corvane design notes, section 6): VREF moves by 3.29 to 3.44% against 2%, because the CTAT term is the VGS of MN1 and moves with the nMOS threshold.
 
-* the output noise stretch row, 124 to 139 uVrms against 100 uVrms, which gates nothing;
-* the shifted-threshold row, VREF moved by 3.29 to 3.44% against 2%, because the CTAT term is the VGS of MN1 and moves with the nMOS threshold.
+signoff/pending also lists the creep case with LOWNOISE high (`make creep_filtered`, outside CI), whose first recorded attempt found VREF 0.6% low when a supply creeping at 3 mV/us reached 1.62 V at ss (Corvane design notes, section 8). The specification's output noise stretch row is now met by the filtered output (38.7 to 47.7 uVrms), and the wide-band output misses the project's stretch row at 113.6 to 132.9 uVrms.
 
-The specification check of signoff/corvane.toml took 915 s and its planted faults 178 s. The longest single simulation runs were the trim search at ss (315 s from its first file to its last, with eight workers busy), at tt (296 s) and at ff (271 s), and the shifted bench at ss (245 s), against the 30 minutes that a run may take. The trim search at ss is above the aim of 300 s for the longest run, and within a quarter of that time-out.
+The specification check of signoff/corvane.toml took 868 s and its planted faults 263 s. The table gives each bench's number of runs, the span from its first file to its last, and its longest run, with CI's eight workers busy (doc/run_times.rst, generated from the run). The longest run was the shifted bench at ss, 201 s, against the 300 s aim and the 30 minutes that a run may take.
+
+| Bench | Runs | Span (s) | Longest run (s) |
+|---|---|---|---|
+| shifted | 6 | 211 | 201 (ss) |
+| trim | 3 | 189 | 189 (ss) |
+| trimsweep | 3 | 186 | 182 (ss) |
+| creep | 6 | 299 | 165 (tt, -40 C) |
+| modes | 3 | 126 | 126 (tt) |
+| startup | 6 | 113 | 104 (ff, -40 C) |
+| brownout | 6 | 125 | 101 (ff, -40 C) |
+| model | 3 | 153 | 95 (ff) |
+| seqflow | 1 | 57 | 57 |
+| powerdown | 9 | 82 | 55 (ff, PTAT 0) |
+| wakeup | 18 | 667 | 42 (tt, LOWNOISE low, PTAT 15) |
+| noise | 3 | 35 | 34 (ss) |
+| psrr | 9 | 151 | 26 (ff, PTAT 0) |
+| loop | 9 | 33 | 13 (ss, PTAT 0) |
+| supply | 3 | 26 | 10 (tt, PTAT 8) |
+| mismatch | 90 | 99 | 8 (ff) |
+| seqbench, seqreset, wiring | 1, 1, 3 | 8 or less | 8 |
 
 ## 4. Files
 
 | Path | Contents |
 |---|---|
-| design/ | the four leaves and the top level, hand-written SPICE |
+| design/ | the five leaves and the top level, hand-written SPICE |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the macro |
 | flow/ | the stock OpenROAD flow's settings and constraints for the sequencer, and the script that runs it and times the routed block |
-| layout/ | the Magic scripts that draw the four leaves from the kit's device generators and the top cell from the leaves, and the picture script |
+| layout/ | the Magic scripts that draw the five leaves from the kit's device generators and the top cell from the leaves, and the picture script |
 | benches/ | ngspice testbenches of the macro (one deck a start-up case under benches/startup), their Tcl post scripts, the trim search, the shifted-threshold bench, the model fit and the sequencer benches' runner, and the benches of each drawn leaf and of the top cell (its VREF and the extracted capacitance of its straps) |
-| tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, dB magnitude, settling, STARTED rises, curve bend, extracted net capacitance) |
-| tcl/points.tcl, tcl/model_fit.tcl | settled operating points of the whole macro from a wake-up, and the fit of the model's parameters |
+| tcl/measure.tcl | measurement procedures (box TC, line, code choice, averages, Tian's loop gain, phase margin, dB magnitude, settling, STARTED rises, edge starts, curve bend, extracted net capacitance) |
+| tcl/points.tcl, tcl/model_fit.tcl | settled operating points of the whole macro from a wake-up, the check of the operating points of both filter modes, and the fit of the model's parameters |
 | tcl/shift.tcl | the threshold probe and the kit's shift parameters |
 | tcl/ngspice.tcl | deck assembly and ngspice runs for the command benches |
 | tcl/layout_rows.tcl | row placement, track, drawing and labelling procedures shared by the leaf scripts |
@@ -119,14 +145,15 @@ The project needs `signoff`, the project's sign-off command, with ngspice 45 (wi
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow, printing the routing violations and the worst setup and hold slack over the slow and fast corners |
 | `make layout` | runs each script in layout/ through Magic into build/layout (GDS and .mag of each cell, the core's centroid offsets and the top cell's LEF), and writes the top level less its wire loads for the top cell's LVS |
 | `make pictures` | renders each drawn cell to doc/CELL.png through KLayout's Python module |
-| `make plots SPEC=... RUN=...` | draws the datasheet's plots and writes its characteristics table from the spec folder of one sign-off run (build/signoff/corvane/spec after `make test`), naming the run |
+| `make plots SPEC=... RUN=...` | draws the datasheet's plots and writes its characteristics table and the table of bench wall times (doc/run_times.rst) from the spec folder of one sign-off run (build/signoff/corvane/spec after `make test`), naming the run |
 | `make mismatch300` | wakes 300 mismatch samples from power-down at tt and ss, outside CI |
 | `make mismatch_sources` | 300 samples at tt and ss of each mismatch source alone, on the schematic, outside CI |
 | `make startup_offsets` | start-up with the OTA offset forced to plus and minus 3 sigma, at PTAT 0 and 15, ss at -40 C and ff at 125 C, outside CI |
 | `make crossings` | wake-up, loop and power-down at the crossing corners of runs/long.toml, outside CI |
 | `make trimlines` | line regulation at PTAT 0 and 15 and output codes 0 and 7, ss at -40 C and ff at 125 C, outside CI |
 | `make slowslew`, `make fastslew` | wake-up at ss with the OTA second-stage current scaled by 0.75 and 1.25, outside CI |
-| `make count` | VREF against its final value at READY for COUNT 0 to 8, ss and ff, outside CI |
+| `make count` | VREF against its final value at READY for COUNT 0 to 15 with LOWNOISE low and high, ss and ff, outside CI |
+| `make creep_filtered` | the creep case with LOWNOISE high at every corner, a listed miss at ss, outside CI |
 | `make linearity` | fits the model at each corner and writes VREF at all 128 trim codes across temperature into doc/linearity.rst, outside CI |
 | `bash .ci/run` | installs the Debian packages, checks the machine's tools and runs `make test` with an empty HOME |
 
