@@ -164,6 +164,15 @@ puts $parameter_file "SETTLE_US $settle_us"
 puts $parameter_file "DISCHARGE_NS $discharge_ns"
 close $parameter_file
 
+# ------------------------------------------------------------------------------
+# The model's own timing defaults against this fit
+# ------------------------------------------------------------------------------
+# The defaults are the fit at tt, so the row judges this figure at tt alone.
+set defaults [model_fit::defaults $root [file join $folder model_defaults.vvp] model]
+set fitted [dict create STARTED_US $started_us RELEASE $release SETTLE_US $settle_us \
+    DISCHARGE_NS $discharge_ns]
+set default_differences [model_fit::default_differences $defaults $fitted model]
+
 puts [format "ptat_code = %d" $ptat]
 puts [format "trim_code = %d" $trim]
 dict for {name value} $parameters {
@@ -174,4 +183,11 @@ puts [format "started_us = %.3f" $started_us]
 puts [format "release_fraction = %.3f" $release]
 puts [format "settle_us = %.3f" $settle_us]
 puts [format "discharge_ns = %.1f" $discharge_ns]
+dict for {name value} $defaults {
+    puts [format "default_%s = %.6g" [string tolower $name] $value]
+}
+dict for {name difference} $default_differences {
+    puts [format "default_%s_pct = %.2f" [string tolower $name] $difference]
+}
+puts [format "default_error_pct = %.2f" [measure::worst [dict values $default_differences]]]
 puts [format "error_mv = %.3f" [measure::worst $errors]]

@@ -16,7 +16,7 @@ if {$output eq ""} {
 
 set typical_corner tt_027C_1v80
 set reset_ptat     8
-set model_rows     {model_error}
+set model_rows     {model_error model_defaults}
 set config         [file join $root signoff corvane.toml]
 set header         {row where value unit netlist}
 

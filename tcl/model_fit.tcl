@@ -180,3 +180,69 @@ proc model_fit::read_points {text count who} {
     }
     return $values
 }
+
+# ------------------------------------------------------------------------------
+# Start-up and discharge defaults
+# ------------------------------------------------------------------------------
+# The model's defaults for these are its fit at tt, 27 C and 1.8 V, which the
+# model bench measures again on the transistors.
+namespace eval model_fit {
+    variable timing_names {STARTED_US RELEASE SETTLE_US DISCHARGE_NS}
+}
+
+# benches/model_defaults.sv is compiled with no parameter given and prints the
+# default of each timing parameter.
+proc model_fit::defaults {root simulator who} {
+    variable timing_names
+    set command [list iverilog -g2012 -s model_defaults -o $simulator \
+        [file join $root model corvane_model.sv] [file join $root benches model_defaults.sv]]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "$who: iverilog failed on the model's defaults: $message"
+    }
+    if {[catch {exec vvp -n $simulator 2>@1} text]} {
+        error "$who: the run of the model's defaults failed: $text"
+    }
+    read_defaults $text $timing_names $who
+}
+
+# "default NAME VALUE" lines, one for each name, as a dict in the order of
+# names. A name missing or printed twice, an unknown name or a value that is not
+# a number is an error.
+proc model_fit::read_defaults {text names who} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![string match "default *" $line]} continue
+        if {[llength $line] != 3} {
+            error "$who: unreadable line \"$line\""
+        }
+        lassign $line - name value
+        if {$name ni $names} {
+            error "$who: unknown default $name"
+        }
+        if {[dict exists $values $name]} {
+            error "$who: default $name printed twice"
+        }
+        dict set values $name [measure::check_number $value "$who: default $name"]
+    }
+    set ordered [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$who: no default printed for $name"
+        }
+        dict set ordered $name [dict get $values $name]
+    }
+    return $ordered
+}
+
+# Size of each default's difference from the fit, in percent of the fit, as a
+# dict in the order of the defaults
+proc model_fit::default_differences {defaults fitted who} {
+    set differences [dict create]
+    dict for {name value} $defaults {
+        if {![dict exists $fitted $name]} {
+            error "$who: no fitted value for $name"
+        }
+        dict set differences $name [measure::change_pct [dict get $fitted $name] $value]
+    }
+    return $differences
+}

@@ -170,6 +170,66 @@ test model-1.2 {a higher PTAT code gives a higher VREF} -body {
 } -result 1 -cleanup {unset -nocomplain lower higher}
 
 # ------------------------------------------------------------------------------
+# Start-up and discharge defaults
+# ------------------------------------------------------------------------------
+
+set timing_names {STARTED_US RELEASE SETTLE_US DISCHARGE_NS}
+
+test read_defaults-1.1 {defaults among other lines, returned in the order of the names} -body {
+    model_fit::read_defaults "default DISCHARGE_NS 62.9\nVCD info\ndefault RELEASE 0.776\ndefault STARTED_US 5.872\ndefault SETTLE_US 5.072\nfinish" \
+        $timing_names test
+} -result {STARTED_US 5.872 RELEASE 0.776 SETTLE_US 5.072 DISCHARGE_NS 62.9}
+
+test read_defaults-2.1 {a default missing} -body {
+    model_fit::read_defaults "default STARTED_US 5.872\ndefault RELEASE 0.776\ndefault SETTLE_US 5.072" \
+        $timing_names test
+} -returnCodes error -result {test: no default printed for DISCHARGE_NS}
+
+test read_defaults-2.2 {a default printed twice} -body {
+    model_fit::read_defaults "default RELEASE 0.776\ndefault RELEASE 0.8" $timing_names test
+} -returnCodes error -result {test: default RELEASE printed twice}
+
+test read_defaults-2.3 {an unknown name} -body {
+    model_fit::read_defaults "default VDD_RUN 1.3" $timing_names test
+} -returnCodes error -result {test: unknown default VDD_RUN}
+
+test read_defaults-2.4 {garbled value} -body {
+    model_fit::read_defaults "default RELEASE nan" $timing_names test
+} -returnCodes error -match glob -result {*not a number*}
+
+test read_defaults-2.5 {a line with a field too many} -body {
+    model_fit::read_defaults "default RELEASE 0.776 extra" $timing_names test
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test default_differences-1.1 {percent of the fit, either side} -body {
+    dict values [model_fit::default_differences {STARTED_US 3.0 RELEASE 0.88} \
+        {STARTED_US 6.0 RELEASE 0.8} test]
+} -match close -result {50.0 10.0}
+
+test default_differences-2.1 {no fitted value for a default} -body {
+    model_fit::default_differences {STARTED_US 3.0 RELEASE 0.5} {STARTED_US 6.0} test
+} -returnCodes error -result {test: no fitted value for RELEASE}
+
+test default_differences-2.2 {zero fitted value} -body {
+    model_fit::default_differences {SETTLE_US 3.0} {SETTLE_US 0} test
+} -returnCodes error -match glob -result {*reference is zero*}
+
+# The model as compiled: one number for each timing name, read from the source
+# through Icarus.
+test defaults-1.1 {the model's defaults through Icarus} -body {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base corvane-defaults-[pid]-[clock clicks]]
+    file mkdir $folder
+    set values [model_fit::defaults $root [file join $folder defaults.vvp] test]
+    list [dict keys $values] [llength [lmap value [dict values $values] {
+        if {$value > 0} {set value} else continue
+    }]]
+} -result {{STARTED_US RELEASE SETTLE_US DISCHARGE_NS} 4} -cleanup {
+    file delete -force $folder
+    unset -nocomplain base folder values
+}
+
+# ------------------------------------------------------------------------------
 # Failed measures in an operating-point run
 # ------------------------------------------------------------------------------
 
