@@ -13,10 +13,12 @@
 // current. VGS and n are parabolas about 27 C, because the slope factor of the
 // weak-inversion pair falls with temperature and bends the PTAT term.
 //
-// The defaults are the model bench's fit of the extracted core and OTA at tt,
-// 27 C and 1.8 V in the CI run of commit 052f629. The bench fits them again at
-// each corner. VDD_RUN is a set value, not a fitted one, and FILTER_US is the
-// filter time constant that the filter leaf's bench measures with a 2 pF load.
+// The fitted defaults are the model bench's fit at tt, 27 C and 1.8 V: the
+// static fit of the extracted core and OTA in the CI run of commit 052f629,
+// and the start-up and discharge fit of the five extracted leaves in the CI run
+// of commit 1860744. The bench fits them again at each corner. VDD_RUN is a set
+// value, not a fitted one, and FILTER_US is the filter time constant that the
+// filter leaf's bench measures with a 2 pF load.
 
 module corvane_model #(
     // static fit
@@ -30,10 +32,10 @@ module corvane_model #(
     parameter real VDD_FIT      = 1.80,       // V
 
     // start-up and power-down
-    parameter real STARTED_US   = 2.986,      // PD falling to the last rise of STARTED
-    parameter real RELEASE      = 0.576,      // VREF / final at STARTED
-    parameter real SETTLE_US    = 3.947,      // STARTED to within 0.5%
-    parameter real DISCHARGE_NS = 11.1,       // time constant with PD high
+    parameter real STARTED_US   = 5.872,      // PD falling to the last rise of STARTED
+    parameter real RELEASE      = 0.776,      // VREF / final at STARTED
+    parameter real SETTLE_US    = 5.072,      // STARTED to within 0.5%
+    parameter real DISCHARGE_NS = 62.9,       // time constant with PD high
     parameter real VDD_RUN      = 1.30,       // brown-out, STARTED falls below
     parameter real STEP_NS      = 10.0,
 
