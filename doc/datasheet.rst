@@ -989,6 +989,8 @@ The model bench fits these parameters at each corner from operating points of th
      - 0.698
      - 0.736
 
+Instantiated with no parameter, the model takes the tt fit: the static parameters of the CI run of commit 052f629 and the start-up and discharge parameters of the tt column above (STARTED_US 5.872 us, RELEASE 0.776, SETTLE_US 5.072 us, DISCHARGE_NS 62.9 ns). The row model_defaults holds each of these four defaults within 10% of the model bench's fit at tt, and the signoff sim of the model bench at tt on commit 66dc84d found them within 0.02%. The sequencer testbench sets every timing parameter from its corner's fit.
+
 The best codes of the model equal those of the transistor trim search at tt and ss. At ff the model chose PTAT 9 and output 4, where the trim search chose 8 and 5, and the worst difference of 0.736 mV is taken at the model's codes. The fitted n of about 1.8 is larger than the slope factor of the weak-inversion pair alone, because the fit puts into it every term of the circuit that changes with the PTAT code. Those terms were not separated. Against the CI run of commit b90849f, before the filter, CF on the core tap makes the settling after STARTED 2.1 to 2.8 times longer at tt and ss and the discharge time constant 4.4 to 4.9 times longer.
 
 A planted fault crosses PTAT[3] and PTAT[2] at the core. It leaves the fit points at codes 0 and 15 untouched, so the fit follows the transistors there, but the model then misses VREF at the best codes by 21.09 to 21.34 mV over the three corners (faults check of the CI run of commit 1860744).

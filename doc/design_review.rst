@@ -246,6 +246,11 @@ The revision with the single-release start-up was reviewed with a clean clone ru
      - minor
      - The main job depends on the layouts that it simulates.
      - `make` on a fresh clone, before `make test`.
+   * - W7
+     - The model's start-up and discharge defaults were those of an earlier circuit, and no bench ran them, because every bench overrode them.
+     - minor
+     - Set to the tt fit.
+     - model bench, row model_defaults (at most 10% at tt).
    * - F1
      - With a 12 pF CF the bypassed time constant at ss is 1.85 us, and VREF is up to 0.79% off at READY.
      - serious

@@ -75,6 +75,7 @@ The table gives the main figures of the CI run of commit 1860744 at the three co
 | VREF change under shifted thresholds | 3.29 to 3.44 | at most 2 (missed) | % | extracted |
 | TC under shifted thresholds | 25.86 to 31.21 | at most 100 | ppm/C | extracted |
 | Model against the transistors, VREF across temperature | 0.696 to 0.736 | at most 2 | mV | model |
+| Model's start-up and discharge defaults against the model bench's fit at tt (signoff sim of the model bench at tt on commit 66dc84d) | 0.02 | at most 10 | % | model |
 | Sequencer testbench and reset test, failed checks and unknown outputs | 0 and 0 | 0 | | RTL with the model |
 | Sequencer worst setup and hold slack, stock flow | 199.35 and 0.202 | at least 0 | ns | routed sequencer |
 | Wiring capacitance on TAPA or TAPB, leaves and straps | 0.233 | at most 0.5 | pF | extracted top cell |
