@@ -96,7 +96,7 @@ The analog top level is the subcircuit corvane in design/corvane.spice, drawn as
    * - LOWNOISE
      - sequencer
      - in
-     - output mode, high for the filtered output, synchronised by two flops, raised only once VDD is in range (section 3.1)
+     - output mode, high for the filtered output, synchronised by two flops, raised only once VDD is in range (section 3.1), falls only while PD is high (section 3.4)
    * - READY
      - sequencer
      - out
@@ -329,7 +329,7 @@ Charge that a load returns to VREF moves it by the charge over the capacitance o
 
 When the bypass opens, CF holds the noise that VRAW carries at that instant, and that error then decays through RF. The held-noise figure is the wide-band output noise from 10 Hz to 10 MHz by .noise, an estimate of that error given apart from the charge that the bypass injects.
 
-LOWNOISE may change while the macro runs. A rise is seen after two flops, and FILTER rises 8 cycles later. A fall clears FILTER at the next edge after the synchronised level falls. PD high or STARTED low clears FILTER asynchronously with READY. The mode-change bench switched LOWNOISE on a running macro at each corner. The largest step of VREF within 2 us of the bypass opening or closing was 0.226 mV at tt, 0.179 mV at ss and 0.287 mV at ff (limit 0.5 mV), and VREF was within 0.1 uV of VRAW at the start of each opening. In the wake-up bench VREF was within 0.041 to 0.081 mV of VRAW at the start of FILTER's edge (limit 0.5 mV).
+LOWNOISE may rise while the macro runs. It must fall only while PD is high, because on the drawn macro a fall with READY high moves VREF outside 0.5% for a short time after FILTER falls (the FILTER strap couples onto the OTA bias line NB). A rise is seen after two flops, and FILTER rises 8 cycles later. A fall clears FILTER at the next edge after the synchronised level falls. PD high or STARTED low clears FILTER asynchronously with READY. The figures that follow are those of the extracted leaves with estimated straps. The mode-change bench switched LOWNOISE on a running macro at each corner. The largest step of VREF within 2 us of the bypass opening or closing was 0.226 mV at tt, 0.179 mV at ss and 0.287 mV at ff (limit 0.5 mV), and VREF was within 0.1 uV of VRAW at the start of each opening. In the wake-up bench VREF was within 0.041 to 0.081 mV of VRAW at the start of FILTER's edge (limit 0.5 mV).
 
 4. Electrical characteristics
 =============================
@@ -443,7 +443,7 @@ The benches set the output mode as follows. The wake-up, start-up, brown-out and
      - at most 0.5 (project row)
      - mV
      - extracted
-   * - Largest VREF step within 2 us of the bypass opening or closing
+   * - Largest VREF step within 2 us of the bypass opening or closing (leaves with estimated straps; the closing step fails the 0.5 mV row on the drawn macro)
      - 0.179
      - 0.226
      - 0.287

@@ -251,6 +251,11 @@ The revision with the single-release start-up was reviewed with a clean clone ru
      - minor
      - Set to the tt fit.
      - model bench, row model_defaults (at most 10% at tt).
+   * - W8
+     - On the drawn macro, LOWNOISE falling with READY high briefly moves VREF outside 0.5%: the FILTER strap couples onto NB.
+     - serious
+     - None in the circuit. LOWNOISE falls only while PD is high.
+     - None; the modes bench has estimated straps.
    * - F1
      - With a 12 pF CF the bypassed time constant at ss is 1.85 us, and VREF is up to 0.79% off at READY.
      - serious

@@ -41,7 +41,7 @@ The pins of the analog macro (subcircuit corvane) and of the sequencer are liste
 | STARTED | out | rises once when the start-up hands the core to the OTA, low in power-down |
 | CLK | in | 1 MHz sequencer clock |
 | COUNT[3:0] | in | READY delay in cycles after the synchronised STARTED, at least 5 for VREF within 0.5% at READY, 8 by default |
-| LOWNOISE | in | static mode select, high for the filtered output, taken through two flops, raised only once VDD is in range |
+| LOWNOISE | in | static mode select, high for the filtered output, taken through two flops, raised only once VDD is in range, falls only while PD is high |
 | READY | out | VREF valid, low while PD is high or STARTED is low |
 | FILTER | out | high 8 cycles after READY while LOWNOISE is high, cleared with READY |
 
@@ -71,7 +71,7 @@ The table gives the main figures of the CI run of commit 1860744 at the three co
 | Output noise, 10 Hz to 100 kHz, wide-band | 113.6 to 132.9 | at most 100 (stretch, missed) | uVrms | extracted |
 | VREF minus VRAW, DC, filtered | at most 0.060 | at most 0.25 | mV | extracted |
 | VREF minus VRAW when FILTER rises | at most 0.081 | at most 0.5 | mV | extracted |
-| VREF step when the bypass opens or closes | 0.179 to 0.287 | at most 0.5 | mV | extracted |
+| VREF step when the bypass opens or closes (leaves with estimated straps; the closing step fails the 0.5 mV row on the drawn macro) | 0.179 to 0.287 | at most 0.5 | mV | extracted |
 | VREF change under shifted thresholds | 3.29 to 3.44 | at most 2 (missed) | % | extracted |
 | TC under shifted thresholds | 25.86 to 31.21 | at most 100 | ppm/C | extracted |
 | Model against the transistors, VREF across temperature | 0.696 to 0.736 | at most 2 | mV | model |
