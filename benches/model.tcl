@@ -154,14 +154,12 @@ set release      [expr {$vref_started / $vref_final}]
 set settle_us    [expr {1e6 * max(0.0, $t_settle - $t_started)}]
 set discharge_ns [expr {1e9 * ($t_half - $t_off) / log(2.0)}]
 
+set fitted [dict create STARTED_US $started_us RELEASE $release SETTLE_US $settle_us \
+    DISCHARGE_NS $discharge_ns]
 set parameter_file [open [file join $folder parameters.txt] w]
-dict for {name value} $parameters {
+dict for {name value} [dict merge $parameters $fitted] {
     puts $parameter_file "$name $value"
 }
-puts $parameter_file "STARTED_US $started_us"
-puts $parameter_file "RELEASE $release"
-puts $parameter_file "SETTLE_US $settle_us"
-puts $parameter_file "DISCHARGE_NS $discharge_ns"
 close $parameter_file
 
 # ------------------------------------------------------------------------------
@@ -169,8 +167,6 @@ close $parameter_file
 # ------------------------------------------------------------------------------
 # The defaults are the fit at tt, so the row judges this figure at tt alone.
 set defaults [model_fit::defaults $root [file join $folder model_defaults.vvp] model]
-set fitted [dict create STARTED_US $started_us RELEASE $release SETTLE_US $settle_us \
-    DISCHARGE_NS $discharge_ns]
 set default_differences [model_fit::default_differences $defaults $fitted model]
 
 puts [format "ptat_code = %d" $ptat]

@@ -134,15 +134,16 @@ proc model_fit::fit {temps low high supplies line_vrefs fit_supply} {
 # ------------------------------------------------------------------------------
 # Model runs in Icarus
 # ------------------------------------------------------------------------------
-# benches/model_points.sv is compiled with the parameters given, then reads one
-# point {ptat trim vdd temp} a line and prints the model's VREF for each.
+# The model is compiled with benches/TOP.sv as its top and the parameters of
+# TOP given. benches/model_points.sv, the default top, reads one point
+# {ptat trim vdd temp} a line and prints the model's VREF for each.
 
-proc model_fit::compile {root simulator parameters who} {
-    set command [list iverilog -g2012 -s model_points -o $simulator]
+proc model_fit::compile {root simulator parameters who {top model_points}} {
+    set command [list iverilog -g2012 -s $top -o $simulator]
     dict for {name value} $parameters {
-        lappend command -Pmodel_points.$name=$value
+        lappend command -P$top.$name=$value
     }
-    lappend command [file join $root model corvane_model.sv] [file join $root benches model_points.sv]
+    lappend command [file join $root model corvane_model.sv] [file join $root benches $top.sv]
     if {[catch {exec {*}$command 2>@1} message]} {
         error "$who: iverilog failed: $message"
     }
@@ -194,11 +195,7 @@ namespace eval model_fit {
 # default of each timing parameter.
 proc model_fit::defaults {root simulator who} {
     variable timing_names
-    set command [list iverilog -g2012 -s model_defaults -o $simulator \
-        [file join $root model corvane_model.sv] [file join $root benches model_defaults.sv]]
-    if {[catch {exec {*}$command 2>@1} message]} {
-        error "$who: iverilog failed on the model's defaults: $message"
-    }
+    compile $root $simulator {} "$who: the model's defaults" model_defaults
     if {[catch {exec vvp -n $simulator 2>@1} text]} {
         error "$who: the run of the model's defaults failed: $text"
     }
