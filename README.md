@@ -88,31 +88,31 @@ The table gives the main figures of the CI run of commit 1860744 at the three co
 
 ## 3. Sign-off
 
-`.ci/run` on a clean clone of commit 58bac52 took 1234 s on this machine (8 cores), and 312 tests of the measurement, model-fit, long-run, wall-time and co-simulation code passed. Every figure of that run equals the one of the CI run of commit 1860744 that the tables give, apart from the creep case with LOWNOISE high, which left CI between the two. It ended in SIGNOFF PASS on the six configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml, corvane_pd.toml and corvane_filter.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification and the project, the model, the sequencer's testbench, reset test and flow, and the five planted faults), because the shifted-threshold row stands in signoff/pending after three recorded attempts (Corvane design notes, section 6): VREF moves by 3.29 to 3.44% against 2%, because the CTAT term is the VGS of MN1 and moves with the nMOS threshold.
+`.ci/run` on a clean clone of commit e981a7f took 1448 s on this machine (8 cores), and 322 tests of the measurement, model-fit, long-run, wall-time and co-simulation code passed. Its characteristics table, generated apart and compared row by row with the one of the CI run of commit 1860744 that the tables give, holds the same figures on every row that both runs have; the creep case with LOWNOISE high has since left CI, and the row model_defaults is new. It ended in SIGNOFF PASS on the six configurations of drawn cells: signoff/corvane_core.toml, corvane_ota.toml, corvane_startup.toml, corvane_pd.toml and corvane_filter.toml (DRC, LVS and each leaf's own rows, with the core's layout fault) and signoff/corvane_macro.toml (DRC, LVS and LEF of the top cell, its VREF and tap wiring rows, and the planted fault of a missing strap). It ended in SIGNOFF OPEN on signoff/corvane.toml (every row of the specification and the project, the model, the sequencer's testbench, reset test and flow, and the five planted faults), because the shifted-threshold row stands in signoff/pending after three recorded attempts (Corvane design notes, section 6): VREF moves by 3.29 to 3.44% against 2%, because the CTAT term is the VGS of MN1 and moves with the nMOS threshold.
 
-signoff/pending also lists the creep case with LOWNOISE high (`make creep_filtered`, outside CI), whose first recorded attempt found VREF 0.6% low when a supply creeping at 3 mV/us reached 1.62 V at ss (Corvane design notes, section 8). The specification's output noise stretch row is now met by the filtered output (38.7 to 47.7 uVrms), and the wide-band output misses the project's stretch row at 113.6 to 132.9 uVrms.
+signoff/pending also lists the closing step of the bypass on the drawn top cell (filter_step_drawn, no bench yet; datasheet, section 3.4) and the creep case with LOWNOISE high (`make creep_filtered`, outside CI), whose first recorded attempt found VREF 0.6% low when a supply creeping at 3 mV/us reached 1.62 V at ss (Corvane design notes, section 8). The specification's output noise stretch row is now met by the filtered output (38.7 to 47.7 uVrms), and the wide-band output misses the project's stretch row at 113.6 to 132.9 uVrms.
 
-The specification check of signoff/corvane.toml took 868 s and its planted faults 263 s. The table gives each bench's number of runs, the span from its first file to its last, and its longest run, with CI's eight workers busy (doc/run_times.rst, generated from the run). The longest run was the shifted bench at ss, 201 s, against the 300 s aim and the 30 minutes that a run may take.
+The specification check of signoff/corvane.toml took 1029 s and its planted faults 307 s. The table gives each bench's number of runs, the span from its first file to its last, and its longest run, with CI's eight workers busy (doc/run_times.rst, generated from the run). The longest run was the shifted bench at ss, 278 s, against the 300 s aim and the 30 minutes that a run may take.
 
 | Bench | Runs | Span (s) | Longest run (s) |
 |---|---|---|---|
-| shifted | 6 | 211 | 201 (ss) |
-| trim | 3 | 189 | 189 (ss) |
-| trimsweep | 3 | 186 | 182 (ss) |
-| creep | 6 | 299 | 165 (tt, -40 C) |
-| modes | 3 | 126 | 126 (tt) |
-| startup | 6 | 113 | 104 (ff, -40 C) |
-| brownout | 6 | 125 | 101 (ff, -40 C) |
-| model | 3 | 153 | 95 (ff) |
-| seqflow | 1 | 57 | 57 |
-| powerdown | 9 | 82 | 55 (ff, PTAT 0) |
-| wakeup | 18 | 667 | 42 (tt, LOWNOISE low, PTAT 15) |
-| noise | 3 | 35 | 34 (ss) |
-| psrr | 9 | 151 | 26 (ff, PTAT 0) |
-| loop | 9 | 33 | 13 (ss, PTAT 0) |
-| supply | 3 | 26 | 10 (tt, PTAT 8) |
-| mismatch | 90 | 99 | 8 (ff) |
-| seqbench, seqreset, wiring | 1, 1, 3 | 8 or less | 8 |
+| shifted | 6 | 290 | 278 (ss, shift_sign 1) |
+| trimsweep | 3 | 251 | 241 (tt) |
+| creep | 6 | 401 | 218 (ss, -40 C) |
+| trim | 3 | 215 | 215 (ss) |
+| modes | 3 | 157 | 151 (ss) |
+| brownout | 6 | 172 | 142 (tt, 125 C) |
+| model | 3 | 188 | 115 (ff) |
+| startup | 6 | 112 | 107 (ff, 125 C) |
+| seqflow | 1 | 75 | 75 |
+| noise | 3 | 60 | 51 (ss) |
+| wakeup | 18 | 793 | 42 (ff, LOWNOISE low, PTAT 8) |
+| powerdown | 9 | 63 | 37 (ff, PTAT 0) |
+| psrr | 9 | 163 | 31 (ss, PTAT 15) |
+| supply | 3 | 32 | 14 (tt, PTAT 8) |
+| loop | 9 | 35 | 12 (ff, PTAT 15) |
+| mismatch | 90 | 97 | 8 (ff, sample 7) |
+| seqbench, seqreset, wiring | 1, 1, 3 | 10 or less | 10 |
 
 ## 4. Files
 
